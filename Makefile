@@ -1,0 +1,51 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR ?= /tmp
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+CELLS := rubis_store rubis_cascode rubis_ota rubis_vdn rubis_flag rubis_ls rubis_testload
+CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all setup cells logic test signoff check cycles clean
+
+all: cells logic
+
+setup: build/.setup
+
+build/.setup: requirements.txt
+	@mkdir -p build
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+cells: $(CELL_NETLISTS)
+
+# xschem needs its user folder even with an empty HOME
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $<
+	@test -s $@
+
+logic: build/logic/rubis_phase.spice
+
+build/logic/rubis_phase.spice: rtl/rubis_phase.sv scripts/synth_phase.sh scripts/verilog_to_spice.py
+	scripts/synth_phase.sh
+
+test: setup
+	python3 -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+# main job: the four-cycle run at typical, plotted
+cycles: setup all
+	signoff sim signoff/rubis.toml cycles --corner tt
+	python3 scripts/plot_cycles.py build/signoff/rubis.sim.cycles/spec/cycles/tt/cycles.dat doc/cycles_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,72 @@
+droop: both codes held for 1 ms with the line free, then 100 us of stimulation into 2 kohm + 65 nF
+
+.include $ROOT/netlist/rubis.spice
+.include $ROOT/build/logic/rubis_phase.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/sources.inc
+
+.param t_store=3.33u t_store_len=500n t_stim=1004.03u t_stim_len=100u
+.param t_stim_end={t_stim+t_stim_len}
+
+* supplies, ramped so that the operating point is the unpowered one
+vdd vdd 0 pwl(0 0 100n {vdd})
+vlv vdd_lv 0 pwl(0 0 100n {vdd_lv})
+
+* bias and dac sources
+xbias_fs ibias_fs vdd bench_bias
+xbias_low ibias_low vdd bench_bias
+idac_fs ref_fs 0 pwl(0 0 100n 0 200n 500u)
+idac_low ref_low 0 pwl(0 0 100n 0 200n 31u)
+xdac_fs ref_fs line_fs vdd bench_dac
+xdac_low ref_low line_low vdd bench_dac
+vsdac_fs line_fs dac_fs 0
+vsdac_low line_low dac_low 0
+
+* loads: 2 kohm + 65 nF to vdd; 100 Mohm of electrode leakage gives out a dc path
+vsout_fs vdd ltop_fs 0
+rload_fs ltop_fs lmid_fs 2k
+cload_fs lmid_fs out_fs 65n
+rleak_fs lmid_fs out_fs 100meg
+vsout_low vdd ltop_low 0
+rload_low ltop_low lmid_low 2k
+cload_low lmid_low out_low 65n
+rleak_low lmid_low out_low 100meg
+
+* clock only around each change of phase, 20 MHz, through a kit inverter, so it rests high and
+* rises 25 ns after each source pulse starts
+vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
+vclk1s clk1s clk1 pulse(0 {vdd_lv} 3.35u 1n 1n 24n 50n 4)
+vclk2 clk2 clk1s pulse(0 {vdd_lv} 3.85u 1n 1n 24n 50n 6)
+vclk3 clk3 clk2 pulse(0 {vdd_lv} 1004.05u 1n 1n 24n 50n 3)
+vclk4 clk_in clk3 pulse(0 {vdd_lv} 1104.05u 1n 1n 24n 50n 3)
+xclk clk clk_in vdd_lv 0 sg13g2_inv_1
+
+* logic inputs, 1 ns edges, each through a kit buffer; a 1 kohm source resistance on a
+* few fF of gate stalls the solver, so the kit cells take the edges directly
+vrst rst_n_in 0 pwl(0 0 187n 0 188n {vdd_lv})
+vstore store_in 0 pwl(0 0 {t_store} 0 {t_store+1n} {vdd_lv} {t_store+t_store_len} {vdd_lv} {t_store+t_store_len+1n} 0)
+vstim stim_in 0 pwl(0 0 {t_stim} 0 {t_stim+1n} {vdd_lv} {t_stim_end} {vdd_lv} {t_stim_end+1n} 0)
+xrst rst_n rst_n_in vdd_lv 0 sg13g2_buf_1
+xstore store store_in vdd_lv 0 sg13g2_buf_1
+xstim stim stim_in vdd_lv 0 sg13g2_buf_1
+vtl tl 0 0
+
+xfs vdd vdd_lv 0 out_fs dac_fs ibias_fs clk rst_n store stim tl tl flag_fs rubis
+xlow vdd vdd_lv 0 out_low dac_low ibias_low clk rst_n store stim tl tl flag_low rubis
+
+.control
+save v(store) v(stim) v(xfs.p_smp) v(xlow.p_smp) i(vsout_fs) i(vsout_low) i(vsdac_fs) i(vsdac_low)
+tran 100n 1105u 0 1u
+let i_dac_fs = i(vsdac_fs)
+let i_out_fs = i(vsout_fs)
+let i_dac_low = i(vsdac_low)
+let i_out_low = i(vsout_low)
+let store = v(store)
+let stim = v(stim)
+let s1_fs = v(xfs.p_smp)
+let s1_low = v(xlow.p_smp)
+set wr_singlescale
+set wr_vecnames
+wrdata copy.dat i_dac_fs i_out_fs i_dac_low i_out_low s1_fs s1_low stim
+.endc
+.end

@@ -1,0 +1,67 @@
+quiescent power: supply current of the driver in IDLE, STORE and STIM at 500 uA
+
+.include $ROOT/netlist/rubis.spice
+.include $ROOT/build/logic/rubis_phase.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/sources.inc
+
+* supplies; dac, bias and load have their own so that vdd carries the driver alone
+vdd vdd 0 pwl(0 0 100n {vdd})
+vlv vdd_lv 0 pwl(0 0 100n {vdd_lv})
+vbench vdd_bench 0 pwl(0 0 100n {vdd})
+
+* bias and dac sources
+xbias ibias vdd_bench bench_bias
+idac ref 0 pwl(0 0 100n 0 200n 500u)
+xdac ref dac vdd_bench bench_dac
+
+* load: 4 kohm to the supply
+rload vdd_bench out 4k
+
+* clock only around each change of phase, 20 MHz, through a kit inverter, so it rests high and
+* rises 25 ns after each source pulse starts
+vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
+vclk2 clk2 clk1 pulse(0 {vdd_lv} 5.95u 1n 1n 24n 50n 4)
+vclk3 clk3 clk2 pulse(0 {vdd_lv} 9.05u 1n 1n 24n 50n 6)
+vclk4 clk_in clk3 pulse(0 {vdd_lv} 9.75u 1n 1n 24n 50n 3)
+xclk clk clk_in vdd_lv 0 sg13g2_inv_1
+
+* idle to 6 us, store 6 to 9 us, hold, stim from 10 us
+vrst rst_n_in 0 pwl(0 0 188n 0 189n {vdd_lv})
+vstore store_in 0 pwl(0 0 5.93u 0 5.931u {vdd_lv} 9.03u {vdd_lv} 9.031u 0)
+vstim stim_in 0 pwl(0 0 9.73u 0 9.731u {vdd_lv})
+xrst rst_n rst_n_in vdd_lv 0 sg13g2_buf_1
+xstore store store_in vdd_lv 0 sg13g2_buf_1
+xstim stim stim_in vdd_lv 0 sg13g2_buf_1
+vtl tl 0 0
+
+xdut vdd vdd_lv 0 out dac ibias clk rst_n store stim tl tl flag rubis
+
+.control
+save v(vdd) v(vdd_lv) i(vdd) i(vlv)
+tran 50n 13u
+meas tran v_supply avg v(vdd) from=4.5u to=5.8u
+meas tran v_logic avg v(vdd_lv) from=4.5u to=5.8u
+meas tran i_idle avg i(vdd) from=4.5u to=5.8u
+meas tran i_store avg i(vdd) from=7.5u to=8.8u
+meas tran i_stim avg i(vdd) from=11.5u to=12.9u
+meas tran i_lv avg i(vlv) from=11.5u to=12.9u
+* the 1 uA of ibias is drawn from the supply too
+let p_idle_uw = 1e6 * v_supply * (1u - i_idle)
+let p_store_uw = 1e6 * v_supply * (1u - i_store)
+let p_stim_uw = 1e6 * v_supply * (1u - i_stim)
+let p_uw = p_idle_uw
+if p_store_uw > p_uw
+  let p_uw = p_store_uw
+end
+if p_stim_uw > p_uw
+  let p_uw = p_stim_uw
+end
+let p_lv_nw = -1e9 * v_logic * i_lv
+echo "p_idle_uw = $&p_idle_uw"
+echo "p_store_uw = $&p_store_uw"
+echo "p_stim_uw = $&p_stim_uw"
+echo "p_uw = $&p_uw"
+echo "p_lv_nw = $&p_lv_nw"
+.endc
+.end

@@ -1,0 +1,84 @@
+storage speed: each code stored for 500 ns and for 5 us after the other code was held
+
+.include $ROOT/netlist/rubis.spice
+.include $ROOT/build/logic/rubis_phase.spice
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/benches/sources.inc
+
+* supplies, ramped so that the operating point is the unpowered one
+vdd vdd 0 pwl(0 0 100n {vdd})
+vlv vdd_lv 0 pwl(0 0 100n {vdd_lv})
+
+* bias, one source a channel
+xbias1 ibias1 vdd bench_bias
+xbias2 ibias2 vdd bench_bias
+xbias3 ibias3 vdd bench_bias
+xbias4 ibias4 vdd bench_bias
+
+* dac codes: the other code first, the channel's own from 2.53 us
+idac_fs ref_fs 0 pwl(0 0 100n 0 200n 31u 5.53u 31u 5.531u 500u)
+idac_low ref_low 0 pwl(0 0 100n 0 200n 500u 5.53u 500u 5.531u 31u)
+xdac1 ref_fs dac1 vdd bench_dac
+xdac2 ref_fs dac2 vdd bench_dac
+xdac3 ref_low dac3 vdd bench_dac
+xdac4 ref_low dac4 vdd bench_dac
+
+* loads: 4 kohm to vdd
+vsout1 vdd l1 0
+vsout2 vdd l2 0
+vsout3 vdd l3 0
+vsout4 vdd l4 0
+rload1 l1 out1 4k
+rload2 l2 out2 4k
+rload3 l3 out3 4k
+rload4 l4 out4 4k
+
+* clocks stopped in every steady phase, one gated clock for the long and one for the short storage,
+* through kit inverters; each rests high and rises 25 ns after its source pulse starts
+vclkl1 clkl1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
+vclkl1s clkl1s clkl1 pulse(0 {vdd_lv} 3.35u 1n 1n 24n 50n 4)
+vclkl2 clkl2 clkl1s pulse(0 {vdd_lv} 5.35u 1n 1n 24n 50n 6)
+vclkl3 clkl3 clkl2 pulse(0 {vdd_lv} 6.05u 1n 1n 24n 50n 4)
+vclkl4 clkl4 clkl3 pulse(0 {vdd_lv} 11.05u 1n 1n 24n 50n 6)
+vclkl5 clkl5 clkl4 pulse(0 {vdd_lv} 13.05u 1n 1n 24n 50n 3)
+vclkl6 clkl_in clkl5 pulse(0 {vdd_lv} 18.05u 1n 1n 24n 50n 3)
+xclkl clk_long clkl_in vdd_lv 0 sg13g2_inv_1
+vclks1 clks1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
+vclks1s clks1s clks1 pulse(0 {vdd_lv} 3.35u 1n 1n 24n 50n 4)
+vclks2 clks2 clks1s pulse(0 {vdd_lv} 5.35u 1n 1n 24n 50n 6)
+vclks3 clks3 clks2 pulse(0 {vdd_lv} 10.55u 1n 1n 24n 50n 4)
+vclks4 clks4 clks3 pulse(0 {vdd_lv} 11.05u 1n 1n 24n 50n 6)
+vclks5 clks5 clks4 pulse(0 {vdd_lv} 13.05u 1n 1n 24n 50n 3)
+vclks6 clks_in clks5 pulse(0 {vdd_lv} 18.05u 1n 1n 24n 50n 3)
+xclks clk_short clks_in vdd_lv 0 sg13g2_inv_1
+
+* logic inputs, 1 ns edges, each through a kit buffer; a 1 kohm source resistance on a
+* few fF of gate stalls the solver, so the kit cells take the edges directly: a 2 us store of the other code, then 5 us (long) or 500 ns (short) of the own code
+vrst rst_n_in 0 pwl(0 0 188n 0 189n {vdd_lv})
+vstore_long store_long_in 0 pwl(0 0 3.33u 0 3.331u {vdd_lv} 5.33u {vdd_lv} 5.331u 0 6.03u 0 6.031u {vdd_lv} 11.03u {vdd_lv} 11.031u 0)
+vstore_short store_short_in 0 pwl(0 0 3.33u 0 3.331u {vdd_lv} 5.33u {vdd_lv} 5.331u 0 10.53u 0 10.531u {vdd_lv} 11.03u {vdd_lv} 11.031u 0)
+vstim stim_in 0 pwl(0 0 13.03u 0 13.031u {vdd_lv} 18.03u {vdd_lv} 18.031u 0)
+xrst rst_n rst_n_in vdd_lv 0 sg13g2_buf_1
+xstore_long store_long store_long_in vdd_lv 0 sg13g2_buf_1
+xstore_short store_short store_short_in vdd_lv 0 sg13g2_buf_1
+xstim stim stim_in vdd_lv 0 sg13g2_buf_1
+vtl tl 0 0
+
+xfs_short vdd vdd_lv 0 out1 dac1 ibias1 clk_short rst_n store_short stim tl tl flag1 rubis
+xfs_long vdd vdd_lv 0 out2 dac2 ibias2 clk_long rst_n store_long stim tl tl flag2 rubis
+xlow_short vdd vdd_lv 0 out3 dac3 ibias3 clk_short rst_n store_short stim tl tl flag3 rubis
+xlow_long vdd vdd_lv 0 out4 dac4 ibias4 clk_long rst_n store_long stim tl tl flag4 rubis
+
+.control
+save v(stim) i(vsout1) i(vsout2) i(vsout3) i(vsout4)
+tran 200n 18.5u
+let i_fs_short = i(vsout1)
+let i_fs_long = i(vsout2)
+let i_low_short = i(vsout3)
+let i_low_long = i(vsout4)
+let stim = v(stim)
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat i_fs_short i_fs_long i_low_short i_low_long stim
+.endc
+.end

@@ -1,0 +1,27 @@
+* rubis: one cathodic channel, top level
+
+.subckt rubis vdd vdd_lv vss out dac ibias clk rst_n store stim tl_lo tl_hi flag
+
+* phase logic, kit stdcells at vdd_lv
+xphase clk rst_n store stim p_smp_lv p_bp_lv p_dac_lv p_out_lv p_park_lv vdd_lv vss rubis_phase
+
+* level shifters to vdd
+xls_smp p_smp_lv p_smp p_smp_b vdd vdd_lv vss rubis_ls
+xls_bp p_bp_lv p_bp p_bp_b vdd vdd_lv vss rubis_ls
+xls_dac p_dac_lv p_dac p_dac_b vdd vdd_lv vss rubis_ls
+xls_out p_out_lv p_out p_out_b vdd vdd_lv vss rubis_ls
+xls_park p_park_lv p_park p_park_b vdd vdd_lv vss rubis_ls
+xls_lo tl_lo en_lo en_lo_b vdd vdd_lv vss rubis_ls
+xls_hi tl_hi en_hi en_hi_b vdd vdd_lv vss rubis_ls
+
+* bias and regulation loop
+xvdn ibias vdn ib_ota vdd vss rubis_vdn
+xota vdn d vc ib_ota vdd vss rubis_ota
+xstore x d p_smp p_smp_b p_bp p_bp_b vdd vss rubis_store
+xcascode x d vc out dac p_out p_dac p_dac_b p_park vdd vss rubis_cascode
+
+* compliance flag and production test load
+xflag vc flag_hv flag vdd vdd_lv vss rubis_flag
+xtestload out en_lo_b en_hi_b vdd rubis_testload
+
+.ends rubis

@@ -1,0 +1,315 @@
+import math
+from pathlib import Path
+
+import numpy as np
+
+# a logic level that never passes this has not gone high (the 1.2 V domain is 1.08 V at least)
+LOGIC_MINIMUM = 0.5
+
+# wrdata prints nine significant digits
+PRINT_RESOLUTION = 1e-8
+
+# ngspice's default absolute current tolerance
+CURRENT_TOLERANCE = 1e-12
+
+MINIMUM_POINTS = 4
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} fields, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric: {line.strip()!r}") from None
+    if len(rows) < MINIMUM_POINTS:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {MINIMUM_POINTS} needed")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        row = int(np.nonzero(~np.all(np.isfinite(data), axis=1))[0][0]) + 2
+        raise MeasureError(f"{path}: line {row} holds NaN or infinity")
+    return Table(path, {name: data[:, index] for index, name in enumerate(names)})
+
+
+class Table(dict):
+    def __init__(self, path, columns):
+        super().__init__(columns)
+        self.path = str(path)
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"{getattr(table, 'path', 'table')}: no column {name!r} (columns: {' '.join(table)})")
+    return table[name]
+
+
+def crossings(time, signal, threshold, direction):
+    before, after = signal[:-1], signal[1:]
+    if direction == "rise":
+        index = np.nonzero((before < threshold) & (after >= threshold))[0]
+    elif direction == "fall":
+        index = np.nonzero((before > threshold) & (after <= threshold))[0]
+    else:
+        raise ValueError(f"direction must be rise or fall, not {direction!r}")
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def edge(time, signal, threshold, direction, after=-math.inf, name="signal"):
+    times = crossings(time, signal, threshold, direction)
+    times = times[times >= after]
+    if times.size == 0:
+        raise MeasureError(f"{name} never goes {direction} through {threshold:.6g} after t = {after:.6g}")
+    return float(times[0])
+
+
+def window_mean(time, signal, end, width):
+    start = end - width
+    if width <= 0 or start < time[0] or end > time[-1]:
+        raise MeasureError(f"window {start:.6g}..{end:.6g} lies outside the data {time[0]:.6g}..{time[-1]:.6g}")
+    inside = (time > start) & (time < end)
+    times = np.concatenate(([start], time[inside], [end]))
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(end, time, signal)]))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / width)
+
+
+def logic_threshold(signal, name):
+    high = float(np.max(signal))
+    if high < LOGIC_MINIMUM:
+        raise MeasureError(f"{name} never goes high (highest level {high:.6g} V)")
+    return high / 2
+
+
+def falling_edge_of(table, name):
+    signal = column(table, name)
+    return edge(column(table, "time"), signal, logic_threshold(signal, name), "fall", name=name)
+
+
+def percent_error(value, reference):
+    if reference <= 0:
+        raise MeasureError(f"reference current {reference:.6g} A is not positive")
+    return 100 * abs(value - reference) / reference
+
+
+def copy_error(table):
+    time = column(table, "time")
+    stim_end = falling_edge_of(table, "stim")
+    figures = {}
+    for code, label in (("fs", "err_fs_pct"), ("low", "err_low_pct")):
+        # the stored current is the one that flows when S1 opens
+        sample = falling_edge_of(table, f"s1_{code}")
+        reference = window_mean(time, column(table, f"i_dac_{code}"), sample, 100e-9)
+        output = window_mean(time, column(table, f"i_out_{code}"), stim_end, 1e-6)
+        figures[label] = percent_error(output, reference)
+    return figures
+
+
+class Sweep:
+    def __init__(self, table):
+        self.time = column(table, "time")
+        self.voltage = column(table, "v_out")
+        self.current = column(table, "i_out")
+        self.path = getattr(table, "path", "sweep")
+        self.top = int(np.argmax(self.voltage))
+
+    def time_at(self, level):
+        voltage = self.voltage[self.top:]
+        index = np.nonzero((voltage[:-1] >= level) & (voltage[1:] < level))[0]
+        if index.size == 0:
+            raise MeasureError(f"{self.path}: v_out never falls through {level:.6g} V "
+                               f"(sweep {self.voltage.min():.6g}..{self.voltage.max():.6g} V)")
+        k = self.top + int(index[0])
+        fraction = (level - self.voltage[k]) / (self.voltage[k + 1] - self.voltage[k])
+        return float(self.time[k] + fraction * (self.time[k + 1] - self.time[k]))
+
+    def current_at(self, level):
+        return float(np.interp(self.time_at(level), self.time, self.current))
+
+
+def flag_trip(table):
+    sweep = Sweep(table)
+    flag = column(table, "flag")
+    start = sweep.time_at(1.5)
+    threshold = logic_threshold(flag, f"{sweep.path}: flag")
+    if np.interp(start, sweep.time, flag) >= threshold:
+        raise MeasureError(f"{sweep.path}: flag is already high at the start of the sweep")
+    trip = edge(sweep.time, flag, threshold, "rise", after=start, name=f"{sweep.path}: flag")
+    trip_voltage = float(np.interp(trip, sweep.time, sweep.voltage))
+    full = sweep.current_at(1.5)
+    if full <= 0:
+        raise MeasureError(f"{sweep.path}: current at 1.5 V is {full:.6g} A, not positive")
+    loss = 100 * (full - sweep.current_at(trip_voltage)) / full
+    return trip_voltage, loss
+
+
+def headroom(table):
+    sweep = Sweep(table)
+    full = sweep.current_at(1.5)
+    return {"hr_err_pct": percent_error(sweep.current_at(0.3), full),
+            "hr150_err_pct": percent_error(sweep.current_at(0.15), full)}
+
+
+def compliance(table_fs, table_low):
+    figures = headroom(table_fs)
+    figures["flag_fs_v"], figures["flag_fs_loss_pct"] = flag_trip(table_fs)
+    figures["flag_low_v"], figures["flag_low_loss_pct"] = flag_trip(table_low)
+    return figures
+
+
+def plateaus(time, voltage):
+    middle = (voltage.min() + voltage.max()) / 2
+    rise = edge(time, voltage, middle, "rise", name="v_out")
+    fall = edge(time, voltage, middle, "fall", after=rise, name="v_out")
+    bounds = [(time[0], rise), (rise, fall), (fall, time[-1])]
+    step = voltage.max() - voltage.min()
+    steady_parts = []
+    for start, end in bounds:
+        part = (time >= start) & (time <= end)
+        level = np.median(voltage[part])
+        settled = time[part & (np.abs(voltage - level) <= 0.01 * step)]
+        if settled.size < 2:
+            raise MeasureError(f"plateau {start:.6g}..{end:.6g} s has no steady part")
+        steady_parts.append((settled[0], settled[-1]))
+
+    # one width for all three windows keeps a linear drift cancelling exactly
+    width = min(last - first for first, last in steady_parts) / 4
+    return [(last - width, last) for _, last in steady_parts]
+
+
+def noise_floor(time, current, windows):
+    floor = CURRENT_TOLERANCE
+    for start, end in windows:
+        inside = (time >= start) & (time <= end)
+        times, values = time[inside], current[inside]
+        floor = max(floor, PRINT_RESOLUTION * float(np.max(np.abs(values))))
+        if values.size > 2:
+            slope, offset = np.polyfit(times - start, values, 1)
+            residual = values - (offset + slope * (times - start))
+            floor = max(floor, 3 * float(np.sqrt(np.mean(residual ** 2))))
+    return floor
+
+
+def output_resistance(table):
+    time = column(table, "time")
+    voltage = column(table, "v_out")
+    current = column(table, "i_out")
+    windows = plateaus(time, voltage)
+    volts = [window_mean(time, voltage, end, end - start) for start, end in windows]
+    amperes = [window_mean(time, current, end, end - start) for start, end in windows]
+    delta_voltage = volts[1] - (volts[0] + volts[2]) / 2
+    delta_current = amperes[1] - (amperes[0] + amperes[2]) / 2
+    floor = noise_floor(time, current, windows)
+    if abs(delta_current) < floor:
+        raise MeasureError(f"current step {delta_current:.3g} A is below the noise floor {floor:.3g} A")
+    return {"rout_mohm": delta_voltage / delta_current / 1e6}
+
+
+def settle_error(table):
+    time = column(table, "time")
+    stim_end = falling_edge_of(table, "stim")
+    figures = {}
+    for code in ("fs", "low"):
+        short = window_mean(time, column(table, f"i_{code}_short"), stim_end, 1e-6)
+        long = window_mean(time, column(table, f"i_{code}_long"), stim_end, 1e-6)
+        figures[f"err_{code}_pct"] = percent_error(short, long)
+    return figures
+
+
+# four-cycle run
+FULL_SCALE = 500e-6
+CYCLE_LIMIT_PCT = 3
+OFF_LIMIT = 0.01 * FULL_SCALE
+FLAG_BLANKING = 1e-6
+# the logic needs a few clock edges to act on an input, so off windows start later
+SETTLING = 0.5e-6
+
+
+def all_edges(table, name, direction, threshold):
+    time = column(table, "time")
+    return list(crossings(time, column(table, name), threshold, direction))
+
+
+def integral(time, signal, start, end):
+    return window_mean(time, signal, end, end - start) * (end - start)
+
+
+def interval_peak(time, signal, start, end):
+    inside = (time >= start) & (time <= end)
+    if not np.any(inside):
+        return float(np.max(np.abs(np.interp([start, end], time, signal))))
+    return float(np.max(np.abs(signal[inside])))
+
+
+def cycle_figures(table):
+    time = column(table, "time")
+    i_dac = column(table, "i_dac")
+    i_out = column(table, "i_out")
+    flag = column(table, "flag")
+    stim = column(table, "stim")
+    store = column(table, "store")
+    threshold = logic_threshold(stim, "stim")
+    store_rises = all_edges(table, "store", "rise", threshold)
+    store_falls = all_edges(table, "store", "fall", threshold)
+    switch = column(table, "s1")
+    s1_falls = all_edges(table, "s1", "fall", logic_threshold(switch, "s1"))
+    stim_rises = all_edges(table, "stim", "rise", threshold)
+    stim_falls = all_edges(table, "stim", "fall", threshold)
+    if not store_falls:
+        raise MeasureError(f"{table.path}: store never falls")
+    if len(store_rises) != len(store_falls):
+        raise MeasureError(f"{table.path}: {len(store_rises)} store rises against {len(store_falls)} falls")
+
+    cycles = []
+    for index, (store_rise, store_fall) in enumerate(zip(store_rises, store_falls)):
+        cycle_end = store_rises[index + 1] if index + 1 < len(store_rises) else float(time[-1])
+        rises = [t for t in stim_rises if store_fall < t < cycle_end]
+        falls = [t for t in stim_falls if rises and rises[0] < t < cycle_end]
+        figures = {"good": False}
+        cycles.append(figures)
+        if not rises or not falls:
+            figures["reason"] = "no stimulation"
+            continue
+        stim_rise, stim_fall = rises[0], falls[0]
+        samples = [t for t in s1_falls if store_fall < t < stim_rise]
+        if not samples:
+            figures["reason"] = "S1 never opened"
+            continue
+        reference = window_mean(time, i_dac, samples[0], 100e-9)
+        end_current = window_mean(time, i_out, stim_fall, 1e-6)
+        charge = integral(time, i_out, stim_rise, min(stim_fall + SETTLING, cycle_end))
+        figures["end_pct"] = percent_error(end_current, reference)
+        figures["charge_pct"] = percent_error(charge, reference * (stim_fall - stim_rise))
+
+        off_windows = [(store_fall + SETTLING, stim_rise), (stim_fall + SETTLING, cycle_end)]
+        figures["off_ua"] = 1e6 * max(interval_peak(time, i_out, start, end) for start, end in off_windows)
+
+        flag_windows = [(store_rise, stim_rise), (stim_rise + FLAG_BLANKING, stim_fall), (stim_fall, cycle_end)]
+        figures["flag_v"] = max(interval_peak(time, flag, start, end) for start, end in flag_windows)
+
+        figures["good"] = (figures["end_pct"] <= CYCLE_LIMIT_PCT and figures["charge_pct"] <= CYCLE_LIMIT_PCT
+                           and figures["off_ua"] * 1e-6 < OFF_LIMIT and figures["flag_v"] < threshold)
+    return cycles
+
+
+def good_cycles(table):
+    cycles = cycle_figures(table)
+    figures = {"good_cycles": sum(1 for cycle in cycles if cycle["good"])}
+    for number, cycle in enumerate(cycles, start=1):
+        for name in ("end_pct", "charge_pct", "off_ua", "flag_v"):
+            if name in cycle:
+                figures[f"cycle{number}_{name}"] = cycle[name]
+    return figures

@@ -1,0 +1,310 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rubis_meas.measure import (MeasureError, Table, compliance, copy_error, edge, flag_trip, good_cycles,
+                                output_resistance, read_table, settle_error, window_mean)
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.8e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def pulse(time, start, end, high=1.2, rise=1e-9):
+    up = np.clip((time - start) / rise, 0, 1)
+    down = np.clip((time - end) / rise, 0, 1)
+    return high * (up - down)
+
+
+def run(*arguments, environment=None):
+    return subprocess.run([sys.executable, "-m", "rubis_meas", *arguments], cwd=ROOT,
+                          capture_output=True, text=True, env=environment, timeout=30)
+
+
+# edges and windows
+
+def test_edge_picks_direction_and_first_after():
+    time = np.linspace(0, 10, 11)
+    signal = np.array([0, 0, 2, 2, 0, 0, 0, 2, 2, 0, 0], dtype=float)
+    assert edge(time, signal, 1, "rise") == pytest.approx(1.5)
+    assert edge(time, signal, 1, "fall") == pytest.approx(3.5)
+    assert edge(time, signal, 1, "rise", after=2) == pytest.approx(6.5)
+    assert edge(time, signal, 1.5, "rise") == pytest.approx(1.75)
+    with pytest.raises(MeasureError):
+        edge(time, signal, 1, "rise", after=7)
+
+
+def test_window_mean_on_uneven_axis():
+    time = np.array([0, 1, 1.1, 1.2, 4, 10])
+    signal = 3 * time + 1
+    assert window_mean(time, signal, 10, 6) == pytest.approx(3 * 7 + 1)
+    assert window_mean(time, signal, 3, 2) == pytest.approx(3 * 2 + 1)
+    square = time ** 2
+    assert window_mean(time, square, 10, 6) == pytest.approx((16 + 100) / 2)
+    with pytest.raises(MeasureError):
+        window_mean(time, signal, 10, 11)
+
+
+# copy
+
+def copy_case(fs_out, low_out):
+    time = np.linspace(0, 5e-6, 5001)
+    return {"time": time,
+            "i_dac_fs": 500e-6 + 20 * (time - 0.9505e-6),
+            "i_out_fs": np.where(time > 2.5e-6, fs_out, 0.0),
+            "i_dac_low": np.where(time < 1.2e-6, 45e-6, 31e-6),
+            "i_out_low": np.where(time > 2.5e-6, low_out, 7e-6),
+            "s1_fs": pulse(time, 0.5e-6, 1e-6, high=3.3),
+            "s1_low": pulse(time, 0.5e-6, 1.3e-6, high=3.3),
+            "stim": pulse(time, 2e-6, 4e-6)}
+
+
+def test_copy_error_known():
+    figures = copy_error(Table("copy", copy_case(511e-6, 30e-6)))
+    assert figures["err_fs_pct"] == pytest.approx(2.2, rel=1e-6)
+    assert figures["err_low_pct"] == pytest.approx(100 / 31, rel=1e-6)
+
+
+def test_copy_error_needs_falling_stim():
+    case = copy_case(500e-6, 31e-6)
+    case["stim"] = np.zeros_like(case["time"])
+    with pytest.raises(MeasureError, match="stim never goes high"):
+        copy_error(Table("copy", case))
+
+
+# compliance
+
+def sweep_case(trip, loss_at_trip, slope=0.0, flag_start=0.0):
+    voltage = np.linspace(1.5, 0, 15001)
+    time = np.linspace(0, 1e-3, voltage.size)
+    knee = np.where(voltage < 0.3, loss_at_trip * ((0.3 - voltage) / (0.3 - trip)) ** 2, 0.0)
+    current = 500e-6 * (1 + slope * (voltage - 1.5) - knee)
+    flag = np.clip((trip + 0.01 - voltage) / 0.02, 0, 1) * 1.2
+    flag = np.maximum(flag, flag_start)
+    return {"time": time, "v_out": voltage, "i_out": current, "flag": flag}
+
+
+def test_flag_trip_known():
+    voltage, loss = flag_trip(Table("fs", sweep_case(0.21, 0.034)))
+    assert voltage == pytest.approx(0.21, abs=1e-4)
+    assert loss == pytest.approx(3.4, abs=0.01)
+
+
+def test_compliance_known_and_distinct_channels():
+    figures = compliance(Table("fs", sweep_case(0.21, 0.034, slope=0.01)),
+                         Table("low", sweep_case(0.12, 0.02)))
+    assert figures["hr_err_pct"] == pytest.approx(1.2, abs=1e-3)
+    assert figures["hr150_err_pct"] == pytest.approx(1.35 + 3.4 * (0.15 / 0.09) ** 2, abs=0.01)
+    assert figures["flag_fs_v"] == pytest.approx(0.21, abs=1e-4)
+    assert figures["flag_fs_loss_pct"] == pytest.approx(100 * (0.01 * 1.29 + 0.034), abs=0.01)
+    assert figures["flag_low_v"] == pytest.approx(0.12, abs=1e-4)
+    assert figures["flag_low_loss_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_flag_first_rise_wins():
+    case = sweep_case(0.1, 0.03)
+    glitch = (np.abs(case["v_out"] - 0.25) < 0.005) * 1.2
+    case["flag"] = np.maximum(case["flag"], glitch)
+    trip, loss = flag_trip(Table("fs", case))
+    assert trip == pytest.approx(0.255, abs=1e-3)
+    assert loss == pytest.approx(3 * (0.045 / 0.2) ** 2, abs=0.01)
+
+
+def test_flag_high_at_start_or_never():
+    with pytest.raises(MeasureError, match="already high"):
+        flag_trip(Table("fs", sweep_case(0.21, 0.03, flag_start=1.2)))
+    case = sweep_case(0.21, 0.03)
+    case["flag"] = np.zeros_like(case["flag"])
+    with pytest.raises(MeasureError, match="never goes high"):
+        flag_trip(Table("fs", case))
+
+
+# output resistance
+
+def rout_case(resistance, drift=2e-6 / 60e-6, noise=0.0):
+    time = np.linspace(0, 60e-6, 6001)
+    voltage = 1.4 + 0.2 * (pulse(time, 25e-6, 42.5e-6, high=1.0, rise=5e-9))
+    rng = np.random.default_rng(7)
+    current = 500e-6 + (voltage - 1.4) / resistance + drift * time + noise * rng.standard_normal(time.size)
+    return {"time": time, "v_out": voltage, "i_out": current}
+
+
+def test_rout_known_with_drift():
+    figures = output_resistance(Table("rout", rout_case(7.3e6)))
+    assert figures["rout_mohm"] == pytest.approx(7.3, rel=1e-3)
+
+
+def test_rout_negative_is_reported():
+    figures = output_resistance(Table("rout", rout_case(-2.5e6)))
+    assert figures["rout_mohm"] == pytest.approx(-2.5, rel=1e-3)
+
+
+def test_rout_step_below_noise_floor_fails():
+    with pytest.raises(MeasureError, match="noise floor"):
+        output_resistance(Table("rout", rout_case(1e12, noise=1e-9)))
+
+
+# settle
+
+def test_settle_known_both_orders():
+    time = np.linspace(0, 3e-6, 3001)
+    stim = pulse(time, 0.5e-6, 2.5e-6)
+    for short, long in ((495e-6, 500e-6), (505e-6, 500e-6)):
+        case = {"time": time, "stim": stim,
+                "i_fs_short": np.full_like(time, short), "i_fs_long": np.full_like(time, long),
+                "i_low_short": np.full_like(time, 31e-6), "i_low_long": np.full_like(time, 31.31e-6)}
+        figures = settle_error(Table("settle", case))
+        assert figures["err_fs_pct"] == pytest.approx(1.0, rel=1e-6)
+        assert figures["err_low_pct"] == pytest.approx(100 * 0.31 / 31.31, rel=1e-6)
+
+
+# files and command line
+
+def test_read_table_rejects_bad_files(tmp_path):
+    good = write(tmp_path / "good.dat", {"time": np.arange(5.0), "a": np.ones(5)})
+    assert read_table(good)["a"].sum() == 5
+    with pytest.raises(MeasureError, match="not found"):
+        read_table(tmp_path / "missing.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(good.read_text().replace("1.00000000e+00", "1.0O", 1))
+    with pytest.raises(MeasureError, match="line 2 is not numeric"):
+        read_table(garbled)
+    short = tmp_path / "short.dat"
+    short.write_text(good.read_text() + "5 1 2\n")
+    with pytest.raises(MeasureError, match="3 fields"):
+        read_table(short)
+    nan = tmp_path / "nan.dat"
+    nan.write_text(good.read_text().replace("1.00000000e+00", "nan", 1))
+    with pytest.raises(MeasureError, match="NaN"):
+        read_table(nan)
+    with pytest.raises(MeasureError, match="rows"):
+        write(tmp_path / "few.dat", {"time": np.arange(2.0), "a": np.ones(2)})
+        read_table(tmp_path / "few.dat")
+
+
+def test_cli_prints_figures(tmp_path):
+    write(tmp_path / "copy.dat", copy_case(511e-6, 30e-6))
+    result = run("copy", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["err_fs_pct"]) == pytest.approx(2.2, abs=1e-4)
+    assert float(lines["err_low_pct"]) == pytest.approx(3.22581, abs=1e-4)
+
+
+def test_cli_reads_signoff_dir(tmp_path):
+    write(tmp_path / "compliance_fs.dat", sweep_case(0.21, 0.034))
+    write(tmp_path / "compliance_low.dat", sweep_case(0.12, 0.02))
+    environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    result = run("compliance", environment=environment)
+    assert result.returncode == 0, result.stderr
+    assert "flag_fs_v = 0.21" in result.stdout
+
+
+def test_cli_fails_loudly(tmp_path):
+    assert run("rout", str(tmp_path)).returncode != 0
+    case = rout_case(7.3e6)
+    del case["i_out"]
+    write(tmp_path / "rout.dat", case)
+    result = run("rout", str(tmp_path))
+    assert result.returncode != 0 and "no column 'i_out'" in result.stderr
+    settle = {"time": np.linspace(0, 1e-6, 11), "stim": np.zeros(11)}
+    for name in ("i_fs_short", "i_fs_long", "i_low_short", "i_low_long"):
+        settle[name] = np.ones(11)
+    write(tmp_path / "settle.dat", settle)
+    result = run("settle", str(tmp_path))
+    assert result.returncode != 0 and "stim never goes high" in result.stderr
+    assert result.stdout == ""
+    assert run("nobench", str(tmp_path)).returncode != 0
+
+
+# four-cycle run
+
+CODES = (500e-6, 31e-6, 500e-6, 31e-6)
+CYCLE = 20e-6
+
+
+def cycles_case(end_scale=None, flag_at=None, off_at=None):
+    time = np.linspace(0, 4 * CYCLE, 80001)
+    case = {"time": time, "i_dac": np.zeros_like(time), "i_out": np.zeros_like(time),
+            "flag": np.zeros_like(time), "store": np.zeros_like(time), "s1": np.zeros_like(time),
+            "stim": np.zeros_like(time)}
+    for index, code in enumerate(CODES):
+        start = index * CYCLE
+        case["store"] += pulse(time, start + 0.33e-6, start + 0.78e-6)
+        case["s1"] += pulse(time, start + 0.48e-6, start + 0.98e-6, high=3.3)
+        case["stim"] += pulse(time, start + 2.03e-6, start + 17.03e-6)
+        case["i_dac"] += np.where((time > start) & (time < start + 1e-6), code, 0.0)
+        scale = (end_scale or {}).get(index, 1.0)
+        on = (time > start + 2.18e-6) & (time < start + 17.18e-6)
+        ramp = 1 + (scale - 1) * np.clip((time - start - 10e-6) / 5e-6, 0, 1)
+        case["i_out"] += np.where(on, code * ramp, 0.0)
+    if flag_at is not None:
+        case["flag"] += pulse(time, flag_at, flag_at + 50e-9)
+    if off_at is not None:
+        at, level = off_at
+        case["i_out"] += np.where((time > at) & (time < at + 100e-9), level, 0.0)
+    return Table("cycles", case)
+
+
+def test_cycles_all_good():
+    figures = good_cycles(cycles_case())
+    assert figures["good_cycles"] == 4
+    assert figures["cycle2_end_pct"] == pytest.approx(0, abs=0.01)
+    assert figures["cycle1_charge_pct"] == pytest.approx(0, abs=1.5)
+
+
+@pytest.mark.parametrize("bad", [0, 3])
+def test_cycles_end_current_off_by_five_percent(bad):
+    figures = good_cycles(cycles_case(end_scale={bad: 1.05}))
+    assert figures["good_cycles"] == 3
+    assert figures[f"cycle{bad + 1}_end_pct"] == pytest.approx(5, rel=0.01)
+    other = 4 if bad == 0 else 1
+    assert figures[f"cycle{other}_end_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_cycles_two_percent_is_still_good():
+    assert good_cycles(cycles_case(end_scale={1: 0.98}))["good_cycles"] == 4
+
+
+@pytest.mark.parametrize("at, good", [(2.5e-6, 4), (5e-6, 3), (1.5e-6, 3), (18e-6, 3)])
+def test_cycles_flag_only_blanked_early_in_stimulation(at, good):
+    assert good_cycles(cycles_case(flag_at=CYCLE + at))["good_cycles"] == good
+
+
+@pytest.mark.parametrize("level, good", [(4e-6, 4), (6e-6, 3), (-6e-6, 3)])
+def test_cycles_current_in_hold(level, good):
+    assert good_cycles(cycles_case(off_at=(2 * CYCLE + 1.5e-6, level)))["good_cycles"] == good
+
+
+def test_cycles_missing_stimulation_counts_bad():
+    case = cycles_case()
+    case["stim"] = np.where(case["time"] > 3 * CYCLE, 0.0, case["stim"])
+    assert good_cycles(case)["good_cycles"] == 3
+
+
+def test_cycles_garbled(tmp_path):
+    case = dict(cycles_case())
+    del case["flag"]
+    write(tmp_path / "cycles.dat", case)
+    result = run("cycles", str(tmp_path))
+    assert result.returncode != 0
+    assert "no column 'flag'" in result.stderr
+
+
+def test_cycles_reference_is_taken_when_s1_opens():
+    case = cycles_case()
+    time = case["time"]
+    late = (time % CYCLE > 0.85e-6) & (time % CYCLE < 1e-6)
+    case["i_dac"] = np.where(late, case["i_dac"] * 1.1, case["i_dac"])
+    figures = good_cycles(case)
+    assert figures["good_cycles"] == 0
+    assert figures["cycle3_end_pct"] == pytest.approx(100 * (1 - 1 / 1.1), rel=0.01)

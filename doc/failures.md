@@ -1,0 +1,139 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix taken.
+
+## Flag detector loaded the OTA output and missed the blanking time
+
+- Symptom: with the current-limiting length on the input NMOS itself (0.5/150 um, then
+  0.3/90 um), vc carried 0.35 pF and then 100 fF, and the flag took 1.0 to 1.5 us to rise,
+  longer than the 1 us blanking.
+- Cause: long gates on vc and on the slow inner node.
+- Fix: short input devices with long, always-on limiting devices in series. The load on vc
+  is now about 5 fF and the rise delay 24 to 53 ns.
+
+## Flag supply peak during a vc ramp
+
+- Symptom: a 1.7 uA peak at ff_hot on a slow vc ramp, against 1.0 uA in the DC sweep.
+- Cause: the down shifter, with 0.45 to 2 um channels, charged the flag node with a fast
+  edge.
+- Fix: 5 um channels in the down shifter. The peak is now 1.03 uA.
+
+## Bench parameters not visible in .control
+
+- Symptom: `$&vdd` was empty in the flag bench's control block and its measurements
+  failed.
+- Cause: `.param` values are not vectors in ngspice's control language.
+- Fix: `.csparam`, or measure the supply in the run itself.
+
+## Storage transistor too small for the kit's hv NMOS
+
+- Symptom: with M1 at W/L 30, the gate needed 2.07 V for 500 uA at tt and over 2.4 V at
+  ss_hot, outside the range that S1 and Sdac pass.
+- Cause: the hv NMOS's low mobility and its strong mobility degradation at high overdrive;
+  the first estimate assumed a stronger device.
+- Fix: M1 at W/L 60 (36u/0.6u, 6 fingers): 1.47 V at ss_hot, 1.87 V with VDN at 60 mV.
+  M3 went to W/L 60 for the same reason, so that vc stays at 1.40 V at ss_hot with the
+  output at 0.3 V, below the flag window.
+
+## Phase margin of 29 degrees at the low code
+
+- Symptom: the storage loop at 31 uA had 29 degrees.
+- Cause: the OTA's internal poles at 60 to 90 MHz (8u/2u cascodes on 1.5 uA branches)
+  against an inner crossing of 32 MHz at 31 uA.
+- Fix: smaller cascodes, 2 uA branches and 100 fF at the OTA output: 64.9 degrees.
+
+## OTA gain fell to 75.8 dB after the cascodes were shrunk
+
+- Symptom: DC gain 75.8 dB at tt against 80 dB.
+- Cause: the NMOS current sinks sat at 0.3 V of drain voltage, near triode.
+- Fix: a longer self-cascode bias device (1u/16u) and NMOS cascodes at L = 2u: 83.8 dB.
+
+## Loop bench switches did nothing in .ac
+
+- Symptom: the inner-loop figure came out identical to the storage figure.
+- Cause: not found; voltage-controlled switches that open and close the hold and
+  inner-loop paths had no effect on the small-signal result.
+- Fix: resistors and capacitors whose values are changed with `alter` between the
+  analyses.
+
+## Stimulation operating point lost the stored gate at ss_cold
+
+- Symptom: the stimulation op failed, and the transient fallback left g at 0.01 V.
+- Cause: the DAC reference was 0 A and the dac node floated.
+- Fix: the DAC reference stays on in stimulation, and the bench checks that the held g is
+  within 1 mV of the stored one before printing.
+
+## 6 % copy error from a bench start-up
+
+- Symptom: +6 % copy error at 500 uA and nothing stored at 31 uA in the first transient.
+- Cause: `uic` started the DAC mirror's 100 pF gate at 0 V, which needs 10 us to charge at
+  31 uA.
+- Fix: start every transient from its operating point.
+
+## Half-size Sbp dummy over-cancelled
+
+- Symptom: the bottom plate kept +0.45 mV after the storage-to-hold sequence, about -0.5 %
+  at 31 uA.
+- Cause: the charge that Sbp leaves on b is not split half and half, because b sits at vss
+  and the cap's other side is held by the loop when Sbp opens.
+- Fix: a 3u dummy against the 8u switch, leaving about 0.1 mV.
+
+## S1 pedestal of -2.3 mV at the low code
+
+- Symptom: S1 opening left -2.3 mV on g at 31 uA (about -2.4 % of copy error) and up to
+  -2.8 mV at ff_hot.
+- Cause: at g = 0.73 V the PMOS half of S1 is nearly off, so the NMOS half's channel
+  charge is not cancelled, and about 17 % of it reaches g although the bottom plate floats.
+- Fix: rppd gate resistors slow S1's edges to about 10 ns, so most of the charge leaves
+  through x while the loop still holds it; the PMOS gate resistor is twice the NMOS one,
+  because the NMOS gate carries more capacitance while its channel is on; a 2.75 um NMOS
+  dummy on g, gated from the delayed PMOS gate, trims the rest. The pedestal is now -0.13
+  to +0.06 mV at 31 uA over the four corners.
+- Tried first: a dummy driven straight from p_smp_b met the bench with simultaneous
+  edges but gave -3.0 mV with the 1.2 ns skew that the level shifter really has, because
+  the dummy then drew its charge through the still-closed S1.
+
+## Top-level transients stopped with "timestep too small"
+
+- Symptom: every whole-driver bench stopped at some clock or input edge with "timestep too
+  small", naming a different bench node each time (the clock, a bias mirror, a load node).
+- Causes found, in order:
+  - The operating point with full supplies did not converge with the floating storage
+    nodes, so each bench now ramps its supplies from zero over 100 ns and its reference
+    currents over the next 100 ns.
+  - With both ends of the test load's rppd resistors near vdd and their body at vss, one
+    bench stopped at the same edge on four time steps out of four, and passed on all
+    four with ideal resistors. The test-load resistors, and later S1's rppd gate
+    resistors, were given an n-well body at vdd.
+  - Ideal 1 ns edges behind 1 kohm into the few fF of a kit cell's input made a node with
+    a picosecond time constant; with all resistors ideal the power bench still stopped
+    at the first such edge and ran through once the resistor was removed. Every clock and
+    logic input now drives a kit inverter or buffer straight from its source, and the
+    kit cell makes the real edge.
+- Fix: the three changes above and `itl4=200`. Solver tolerances, KLU, gmin and shunt
+  resistors were tried and only moved the failure to another edge.
+
+## Bias still settling at the first storage
+
+- Symptom: the first whole-driver copy runs showed 1.5 % at full scale and 2.5 % at
+  31 uA, and the DAC current drifted through the storage.
+- Cause: VDN and the OTA bias need about 2 us after the supplies come up, and the first
+  storage started 330 ns after power-up; the reference current was also taken before
+  the sample instant.
+- Fix: the first storage starts 3 us after the supplies, and the copy measurement takes
+  the DAC current just before S1 opens. Full scale came down to 0.25 %.
+
+## Sbp's charge stored on g at the low code
+
+- Symptom: in the whole driver, g - b stepped by +1.4 to +2.3 mV when Sbp opened at
+  31 uA, and the output came out 2.8 % above the DAC current at tt. The switch bench,
+  with simultaneous ideal gate edges, had shown 0.09 mV.
+- Cause: the level shifter's complementary output rises about 1.2 ns before its true
+  output falls, so the dummy on b closed while Sbp was still on and took its charge from
+  ground; Sbp's own channel charge then landed on b uncancelled. A dummy behind an RC
+  delay could be fitted to either edge shape, but never to both.
+- Fix: Sbp's gate is slowed by a 125 kohm rppd so that most of its channel charge drains
+  to vss and what is left no longer depends on the driver's edges; a 1 um dummy is
+  gated locally from Sbp's slowed gate, so that it closes only after Sbp is off. The step
+  is now -0.08 to +0.11 mV at 31 uA over the four corners. Twelve variants were run on
+  the way; their figures are kept with the cell's history.
