@@ -45,7 +45,7 @@ check: test signoff
 # main job: the four-cycle run at typical, plotted
 cycles: setup all
 	signoff sim signoff/rubis.toml cycles --corner tt
-	python3 scripts/plot_cycles.py build/signoff/rubis.sim.cycles/spec/cycles/tt/cycles.dat doc/cycles_tt.png
+	PYTHONPATH=. python3 scripts/plot_cycles.py build/signoff/rubis.sim.cycles/spec/cycles/tt/cycles.dat doc/cycles_tt.png
 
 clean:
 	rm -rf build

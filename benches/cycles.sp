@@ -29,9 +29,10 @@ rleak lmid out_a 100meg
 vsel_r sel_r_b 0 pwl(0 0 209u 0 209.01u {vdd})
 vsel_rc sel_rc_b 0 pwl(0 {vdd} 209u {vdd} 209.01u 0)
 
-* the 65 nF is emptied between pulses
+* the 65 nF is emptied between pulses, while channel a stores its fourth code, so that the
+* reset current falls outside the hold and idle windows that good_cycles checks
 xreset lmid reset out_a 0 sg13_hv_nmos w=100u l=0.45u ng=10 m=1
-vreset reset 0 pwl(0 0 313.5u 0 313.51u {vdd} 314.5u {vdd} 314.51u 0)
+vreset reset 0 pwl(0 0 315.35u 0 315.36u {vdd} 315.85u {vdd} 315.86u 0)
 
 * channel b: stores the other code in each hold of channel a, never stimulated
 rload_b vdd out_b 4k

@@ -83,8 +83,9 @@ it. "Runs" says whether that bench exists and runs in CI today.
      - high
      - Port rule: the line and its code belong to the storing channel until 3 clock
        edges after its store is sampled low.
-     - cycles, where a second channel stores the other code in every hold, handed
-       over 5 clock edges after the first channel's store falls
+     - cycles, where a second channel stores the other code in every hold; its store
+       is first sampled on the first channel's fourth edge after that channel's store
+       was sampled low
      - yes
    * - R8
      - Extracted core, 500 uA: coupling from x to the held gate g moves the current
@@ -124,8 +125,9 @@ it. "Runs" says whether that bench exists and runs in CI today.
      - medium
      - The hold time is bounded at 1 ms from the end of storage to the start of
        stimulation, and that case is simulated at every corner with x left floating.
-     - rows hold_fs, hold_low (bench hold)
-     - yes
+     - rows hold_fs, hold_low (bench hold); hold_low is 18.8 % at ff_hot and stays
+       pending
+     - yes, unmet
    * - C4
      - A stim input that is already high when the channel enters HOLD: read as a
        level it starts an unintended pulse, read as an edge it loses one.

@@ -26,7 +26,91 @@ compliance monitor.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (xschem cells, the kit's devices with junction
+areas from the kit's own formulas, and estimated wire loads), from the sign-off run of
+commit eaa5f84 in a clean clone: `signoff run signoff/rubis.toml`, four corners, eight
+fixed-seed mismatch samples for the copy rows. The four-cycle figure at tt is from
+`signoff sim signoff/rubis.toml cycles --corner tt` after the bench's capacitor reset was
+moved into a storage phase (ss_hot likewise gave 4).
+
+![four cycles at tt](doc/cycles_tt.png) No layout exists yet, so no figure is from an extracted
+netlist. Rows that are not met, or not measured at every corner, stand in
+`signoff/pending` with their reasons.
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| four cycles at tt (function_tt) | at least 4 | 4 | tt | met |
+| four cycles at every corner | at least 4 | 4 at tt and ss_hot | | pending: ss_cold and ff_hot stop the solver |
+| copy error, 500 uA | 3 % | 0.056 % | ss_hot | met |
+| copy error, 31 uA | 3 % | 2.10 % | ff_hot | met |
+| copy error, 500 uA, 8 mismatch samples | 3 % | 0.047 % | tt | met |
+| copy error, 31 uA, 8 mismatch samples | 3 % | 0.53 % | tt | met |
+| headroom, 0.3 V against 1.5 V | 2 % | 0.45 % | ss_hot | met |
+| headroom at 0.15 V (stretch, tt) | 2 % | 4.5 % | tt | missed |
+| flag low down to (500 uA) | 0.3 V | 0.17 V | ss_hot | met |
+| current lost when the flag rises, 500 uA | 5 % | 15.4 % | ff_hot | pending |
+| flag low down to (31 uA) | 0.3 V | 0.075 V | ss_cold | met |
+| current lost when the flag rises, 31 uA | 5 % | 25.7 % | ff_hot | pending |
+| output resistance, 500 uA, 1.5 V | 5 MOhm | 18.8 MOhm | ss_cold | pending: tt under the solver's resolution, ss_hot stops |
+| output resistance (stretch, tt) | 50 MOhm | not measured | tt | missed |
+| storage speed, 500 uA | 1 % | 0.10 % | ss_hot | pending: tt and ss_cold stop |
+| storage speed, 31 uA | 1 % | 0.22 % | ss_hot | pending: tt and ss_cold stop |
+| phase margin in storage, 500 uA | 50 deg | 55.9 deg | ss_cold | met |
+| phase margin in storage, 31 uA | 50 deg | 64.8 deg | ff_hot | met |
+| phase margin in stimulation, 500 uA | 50 deg | 84.4 deg | ss_cold | met |
+| phase margin in stimulation, 31 uA | 50 deg | 68.6 deg | ss_cold | met |
+| quiescent power at 3.3 V, tt | 80 uW | 55.4 uW | tt | met |
+| model against transistors | 2 % | not built | | pending |
+| logic bench failures | 0 | 0 | RTL | met |
+| unknown outputs after reset | 0 | 0 | RTL | met |
+| flow (route, slack) | 0 | not built | | pending |
+
+The project's own rows:
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| copy error after 1 ms of hold, 500 uA | 3 % | 0.70 % | ff_hot | pending: ss_cold stops |
+| copy error after 1 ms of hold, 31 uA | 3 % | 18.8 % | ff_hot | pending: leakage on g |
+| flag into the 3 kohm test load | low | low | all | met |
+| flag into the 12 kohm test load | high | high | all | met |
+| inner loop phase margin | 65 deg | 81.0 deg | ss_cold | met |
+| S1 on-resistance | 500 ohm | 440 ohm | ss_hot | met |
+| Sdac on-resistance | 500 ohm | 331 ohm | ss_hot | met |
+| S2 on-resistance | 80 ohm | 53 ohm | ss_hot | met |
+| step on g from S1, 31 uA | 0.35 mV | -0.12 mV | ss_cold | met |
+| step on g from Sbp, 31 uA | 0.2 mV | 0.11 mV | ss_hot | met |
+| flag trip below vdd | 0.75 to 1.25 V | 0.97 to 1.04 V | all | met |
+| flag supply current | 2 uA | 1.03 uA | ff_hot | met |
+
+Both planted faults (S1's PMOS gate on p_smp, and S1 opening after Sdac in the logic) are
+caught. The whole sign-off run took 33 minutes on 8 cores; the four-cycle bench alone
+takes about 25 minutes at one corner, against a plan of 60 s, because the phase logic is
+simulated as the kit's transistors.
+
+## Operation
+
+The channel is driven by `clk` (20 MHz), `rst_n`, `store` and `stim` from the 1.2 V
+domain; `store` and `stim` pass through two-flop synchronisers.
+
+| state | S1 | Sbp | Sdac | S2 | vc parked | held value |
+|---|---|---|---|---|---|---|
+| IDLE (reset, after STIM) | open | closed | open | open | yes | none |
+| STORE | closed | closed | closed | open | no | DAC current sets g |
+| HOLD | open | closed | open | open | yes | valid on g |
+| STIM | open | closed | open | closed | no | stored current into the electrode |
+
+- Storing to hold follows the clock edges after `store` is sampled low: Sbp opens at
+  edge 2 (the sample instant), S1 at edge 3, Sdac opens and vc is parked at edge 4, Sbp
+  closes at edge 5. The storage time is the time from S1 closing to Sbp opening.
+- A shared DAC line and its code belong to the storing channel until edge 3 after its
+  `store` is sampled low.
+- A stimulation starts only on a rising `stim` seen in HOLD; `stim` held high through a
+  storage starts nothing. `store` during STIM ends STIM first, and every stimulation needs
+  a new storage.
+- A stored value is used within 1.1 ms of its sample instant (1 ms of hold and 100 us of
+  stimulation), the case that the bench `hold` simulates with x left floating.
+- `flag` is meaningful in STIM only, after 1 us of blanking.
+- The clock may stop in any steady state.
 
 ## Set-up and use
 

@@ -137,3 +137,32 @@ Each entry is a failure met while designing, with its cause and the fix taken.
   gated locally from Sbp's slowed gate, so that it closes only after Sbp is off. The step
   is now -0.08 to +0.11 mV at 31 uA over the four corners. Twelve variants were run on
   the way; their figures are kept with the cell's history.
+
+## Compliance flag rises after the current has gone
+
+- Symptom: at every corner the flag rises only after 5.5 to 15 % of the full-scale
+  current and 9 to 26 % of the low code are lost, although it stays low down to 0.3 V.
+- Cause: the current starts to fall when M3 enters deep triode, long before the OTA
+  output reaches its swing limit; at tt vc is 1.2 V at 0.3 V out and 2.0 V at 5 % loss for
+  500 uA, and 0.8 V and 1.43 V for 31 uA. The planned trip at vdd - 1 V (2.3 V at tt)
+  lies above both windows, and their overlap is only 1.32 to 1.43 V.
+- Fix: none yet. A wider M3 (which lowers vc at 0.3 V) together with a trip point near
+  1.35 V that does not track vdd is the next attempt; the rows stay pending.
+
+## Output resistance below the solver's resolution at tt
+
+- Symptom: the rout bench's 0.2 V step moved the output current by 10 nA at tt, while the
+  current scattered by 120 nA from point to point, so the measurement refused it.
+- Cause: a 20 MOhm output over a 0.2 V step gives 10 nA, 2e-5 of 500 uA, below the
+  relative tolerance of 1e-4 that the whole run uses.
+- Fix: none yet; the bench needs a tighter tolerance of its own or a larger step. The
+  corners that did resolve read 18.8 to 24.6 MOhm.
+
+## Held gate droops 19 % at the low code after 1 ms at ff_hot
+
+- Symptom: after 1 ms of hold with x floating, the 31 uA output is 18.8 % off at ff_hot
+  (0.55 % at tt, 1.0 % at ss_hot).
+- Cause: junction and subthreshold leakage of the switches on g at 85 C in the fast
+  corner, with no loop to hold g; the plan's budget of 0.2 % per 100 us does not hold at
+  ff_hot.
+- Fix: none yet; the row stays pending.
