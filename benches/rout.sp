@@ -14,6 +14,9 @@ xbias ibias vdd bench_bias
 idac ref 0 pwl(0 0 100n 0 200n 500u)
 xdac ref dac vdd bench_dac
 
+* a 0.2 V step moves 500 uA by about 10 nA, 2e-5 of it, so this run solves to 1e-6
+.option reltol=1e-6
+
 * electrode steps, 1 us ramps, 10 us plateaus
 vout out_src 0 pwl(0 0 100n 1.4 16u 1.4 17u 1.6 27u 1.6 28u 1.4 38u 1.4)
 vsout out_src out 0

@@ -105,7 +105,7 @@ it. "Runs" says whether that bench exists and runs in CI today.
      - high
      - An analog configuration of the drawn core, its extracted netlist simulated in
        the whole driver by the same benches at every corner, with the same limits.
-     - not built: the layout is later work; listed in signoff/pending as core-layout
+     - not built: the layout is later work; listed in signoff/pending (layout)
      - no
    * - C2
      - tl_lo and tl_hi swapped at the top level: no transistor bench turns on a test
@@ -126,7 +126,8 @@ it. "Runs" says whether that bench exists and runs in CI today.
      - The hold time is bounded at 1 ms from the end of storage to the start of
        stimulation, and that case is simulated at every corner with x left floating.
      - rows hold_fs, hold_low (bench hold); hold_low is 18.8 % at ff_hot and stays
-       pending
+       pending: the droop there is gate-induced drain leakage of S1's PMOS half
+       (about 110 pA into g at 3.6 V and 85 C)
      - yes, unmet
    * - C4
      - A stim input that is already high when the channel enters HOLD: read as a

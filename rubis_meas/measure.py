@@ -180,14 +180,16 @@ def plateaus(time, voltage):
     for start, end in bounds:
         part = (time >= start) & (time <= end)
         level = np.median(voltage[part])
-        settled = time[part & (np.abs(voltage - level) <= 0.01 * step)]
+        settled = time[part & (np.abs(voltage - level) <= 1e-3 * step)]
         if settled.size < 2:
             raise MeasureError(f"plateau {start:.6g}..{end:.6g} s has no steady part")
         steady_parts.append((settled[0], settled[-1]))
 
-    # one width for all three windows keeps a linear drift cancelling exactly
+    # one width for all three windows keeps a linear drift cancelling exactly; each window
+    # ends one width before its plateau does, because the first points of the next ramp
+    # still lie within the tolerance while the current already answers the ramp
     width = min(last - first for first, last in steady_parts) / 4
-    return [(last - width, last) for _, last in steady_parts]
+    return [(last - 2 * width, last - width) for _, last in steady_parts]
 
 
 def noise_floor(time, current, windows):

@@ -130,17 +130,28 @@ def test_flag_high_at_start_or_never():
 
 # output resistance
 
-def rout_case(resistance, drift=2e-6 / 60e-6, noise=0.0):
+def rout_case(resistance, drift=2e-6 / 60e-6, noise=0.0, rise=5e-9, kick=0.0):
     time = np.linspace(0, 60e-6, 6001)
-    voltage = 1.4 + 0.2 * (pulse(time, 25e-6, 42.5e-6, high=1.0, rise=5e-9))
+    voltage = 1.4 + 0.2 * (pulse(time, 25e-6, 42.5e-6, high=1.0, rise=rise))
     rng = np.random.default_rng(7)
     current = 500e-6 + (voltage - 1.4) / resistance + drift * time + noise * rng.standard_normal(time.size)
+    # the loop's answer to each ramp, starting with the ramp
+    for start, sign in ((25e-6, 1), (42.5e-6, -1)):
+        after = time >= start
+        current[after] += sign * kick * np.exp(-(time[after] - start) / 0.3e-6)
     return {"time": time, "v_out": voltage, "i_out": current}
 
 
 def test_rout_known_with_drift():
     figures = output_resistance(Table("rout", rout_case(7.3e6)))
     assert figures["rout_mohm"] == pytest.approx(7.3, rel=1e-3)
+
+
+def test_rout_window_ends_before_the_next_ramp():
+    # 1 us ramps and a 0.2 uA answer to each: the first ramp points lie within the plateau
+    # tolerance, and a window that reached them would read about 10 MOhm here
+    figures = output_resistance(Table("rout", rout_case(20e6, rise=1e-6, kick=0.2e-6)))
+    assert figures["rout_mohm"] == pytest.approx(20, rel=1e-3)
 
 
 def test_rout_negative_is_reported():

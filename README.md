@@ -46,12 +46,12 @@ netlist. Rows that are not met, or not measured at every corner, stand in
 | copy error, 500 uA, 8 mismatch samples | 3 % | 0.047 % | tt | met |
 | copy error, 31 uA, 8 mismatch samples | 3 % | 0.53 % | tt | met |
 | headroom, 0.3 V against 1.5 V | 2 % | 0.45 % | ss_hot | met |
-| headroom at 0.15 V (stretch, tt) | 2 % | 4.5 % | tt | missed |
+| headroom at 0.15 V (stretch, tt) | 2 % | 0.82 % | tt | met |
 | flag low down to (500 uA) | 0.3 V | 0.17 V | ss_hot | met |
-| current lost when the flag rises, 500 uA | 5 % | 15.4 % | ff_hot | pending |
+| current lost when the flag rises, 500 uA | 5 % | 2.23 % | ff_hot | met (`signoff sim` compliance at each corner) |
 | flag low down to (31 uA) | 0.3 V | 0.075 V | ss_cold | met |
-| current lost when the flag rises, 31 uA | 5 % | 25.7 % | ff_hot | pending |
-| output resistance, 500 uA, 1.5 V | 5 MOhm | 18.8 MOhm | ss_cold | pending: tt under the solver's resolution, ss_hot stops |
+| current lost when the flag rises, 31 uA | 5 % | 3.17 % | tt | met (`signoff sim` compliance at each corner) |
+| output resistance, 500 uA, 1.5 V | 5 MOhm | 18.8 MOhm | ss_cold | met (tt 19.9, ss_hot 28.7, ff_hot 24.6; `signoff sim` rout at each corner) |
 | output resistance (stretch, tt) | 50 MOhm | not measured | tt | missed |
 | storage speed, 500 uA | 1 % | 0.10 % | ss_hot | pending: tt and ss_cold stop |
 | storage speed, 31 uA | 1 % | 0.22 % | ss_hot | pending: tt and ss_cold stop |

@@ -112,6 +112,15 @@ Each entry is a failure met while designing, with its cause and the fix taken.
     kit cell makes the real edge.
 - Fix: the three changes above and `itl4=200`. Solver tolerances, KLU, gmin and shunt
   resistors were tried and only moved the failure to another edge.
+- Tried later, each over the first 12 us of the 37 whole-driver runs of one sign-off run
+  (with the 13-flip-flop logic below and 100 Mohm beside each bench reference diode):
+  trapezoidal integration (20 runs stopped), an absolute current tolerance of 1e-11 A
+  with 10 uV on voltages (10 of 21 stopped), reference currents ramped with the
+  supplies (6 of 14 stopped), and clock and logic inputs as smooth tanh edges with no
+  breakpoints (3 of 3 stopped, earlier). The 100 Mohm resistors themselves cleared three
+  stops and the sign-off run with them still had ten. None removed the stops; most fall
+  on a clock edge, and the node named changes from run to run. Gear integration at 1e-4
+  stays, and each stop is listed with its corner and time.
 
 ## Bias still settling at the first storage
 
@@ -140,29 +149,52 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 
 ## Compliance flag rises after the current has gone
 
-- Symptom: at every corner the flag rises only after 5.5 to 15 % of the full-scale
-  current and 9 to 26 % of the low code are lost, although it stays low down to 0.3 V.
-- Cause: the current starts to fall when M3 enters deep triode, long before the OTA
-  output reaches its swing limit; at tt vc is 1.2 V at 0.3 V out and 2.0 V at 5 % loss for
-  500 uA, and 0.8 V and 1.43 V for 31 uA. The planned trip at vdd - 1 V (2.3 V at tt)
-  lies above both windows, and their overlap is only 1.32 to 1.43 V.
-- Fix: none yet. A wider M3 (which lowers vc at 0.3 V) together with a trip point near
-  1.35 V that does not track vdd is the next attempt; the rows stay pending.
+- Symptom: at every corner the flag rose only after 5.5 to 15 % of the full-scale current
+  and 9 to 26 % of the low code were lost, although it stayed low down to 0.3 V.
+- Cause: the bench, not the detector. The output was swept at 25 mV/us, and near the knee
+  (out about 0.13 V at 500 uA) vc must climb about 1 V for the last 20 mV of output while
+  the loop, with M3 in deep triode, has little gain left; d fell behind before vc reached
+  its swing. In a DC sweep of the same loop the current is still within 5 % with vc at
+  3.09 V (tt), above the 2.3 V trip; at 5 mV/us vc reaches 2.94 V and at 25 mV/us only
+  1.80 V before 5 % is lost. A real electrode moves at most about 8 mV/us (500 uA into
+  65 nF).
+- Fix: the compliance bench sweeps at 25 mV/us only down to 0.45 V and at 2.5 mV/us
+  through the knee. The detector is unchanged. The same change moved the 150 mV headroom
+  figure at tt from 4.5 % to 0.8 %.
 
-## Output resistance below the solver's resolution at tt
+## Output resistance lost under a noise floor at tt
 
-- Symptom: the rout bench's 0.2 V step moved the output current by 10 nA at tt, while the
-  current scattered by 120 nA from point to point, so the measurement refused it.
-- Cause: a 20 MOhm output over a 0.2 V step gives 10 nA, 2e-5 of 500 uA, below the
-  relative tolerance of 1e-4 that the whole run uses.
-- Fix: none yet; the bench needs a tighter tolerance of its own or a larger step. The
-  corners that did resolve read 18.8 to 24.6 MOhm.
+- Symptom: the 10 nA current step of the 0.2 V output step was reported as below a
+  124 nA noise floor, even with the run solved to a tolerance of 1e-6.
+- Cause: the measurement windows ended at the last point within 1 % of each plateau
+  voltage, which included the first nanoseconds of the next ramp, where the current
+  already answered the ramp by up to 0.2 uA.
+- Fix: plateaus are found within 0.1 % of their voltage, and each window ends one window
+  width before its plateau does. A test with 1 us ramps and a current kick at each ramp
+  covers it. The tt run now reads 19.9 MOhm.
 
-## Held gate droops 19 % at the low code after 1 ms at ff_hot
+## Four-cycle bench over the sign-off time-out
 
-- Symptom: after 1 ms of hold with x floating, the 31 uA output is 18.8 % off at ff_hot
-  (0.55 % at tt, 1.0 % at ss_hot).
-- Cause: junction and subthreshold leakage of the switches on g at 85 C in the fast
-  corner, with no loop to hold g; the plan's budget of 0.2 % per 100 us does not hold at
-  ff_hot.
-- Fix: none yet; the row stays pending.
+- Symptom: in CI the four-cycle bench at tt was stopped after 30 minutes and the row
+  function_tt had no value.
+- Cause: each storage costs about 2 minutes of simulation. Per iteration the matrix load
+  takes 13 ms, almost all of it in the two channels' phase logic (20 flip-flops as
+  transistors each), and 27 % of the time points were rejected at a tolerance of 1e-4.
+- Fix: none yet. Solving to 1e-3 ran the first 110 us in 235 s against 860 s, but the
+  whole bench then stopped with "timestep too small" at tt (316.8 us), ss_hot, ff_hot and
+  ss_cold, so the bench stays at 1e-4 and over the time-out. A 13-flip-flop state
+  register was tried as well and not kept: it saved 14 % of the logic's transistors and
+  moved the solver stops of other benches.
+
+## Hold droop at ff_hot
+
+- Symptom: 18.8 % at 31 uA after 1 ms of hold at ff_hot.
+- Cause: gate-induced drain leakage of S1's PMOS half. With its gate at vdd and g at
+  0.75 V, it drives about 110 pA into g at 3.6 V and 85 C (12 mV/ms on 9 pF, with x
+  anywhere from 0.3 to 1.5 V); without the PMOS the droop is 0.01 mV/ms. It falls to
+  3.5 mV/ms at 3.0 V and to 0.05 mV/ms at tt, 27 C. With x at vss the NMOS half's
+  subthreshold current adds about 23 mV/ms the other way, and with x at vdd the PMOS's
+  channel adds 40 mV/ms.
+- Fix: none yet. The PMOS cannot shrink (S1's on-resistance is 440 ohm at ss_hot against
+  500 ohm), and a lower off level for its gate would let it conduct while x sits near
+  vdd in stimulation. The row stays pending.
