@@ -121,6 +121,10 @@ Each entry is a failure met while designing, with its cause and the fix taken.
   stops and the sign-off run with them still had ten. None removed the stops; most fall
   on a clock edge, and the node named changes from run to run. Gear integration at 1e-4
   stays, and each stop is listed with its corner and time.
+- Later still: the compliance bench with the slow knee sweep stopped at ss_cold at
+  3.45 us (node ref_fs) with gmin, itl4 and thread count changed; 1 fF on every node
+  (`cshunt`, standing for wiring) let it run at all four corners, and it stays in that
+  bench only. In the four-cycle bench the same option was tried and not finished.
 
 ## Bias still settling at the first storage
 
