@@ -5,6 +5,10 @@ droop: both codes held for 1 ms with the line free, then 100 us of stimulation i
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/sources.inc
 
+* 1 fF on every node for wiring; without it the solver stopped with "timestep too small"
+* at the first storage edge at ss_cold
+.option cshunt=1e-15
+
 .param t_store=3.33u t_store_len=500n t_stim=1004.03u t_stim_len=100u
 .param t_stim_end={t_stim+t_stim_len}
 

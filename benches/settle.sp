@@ -5,6 +5,10 @@ storage speed: each code stored for 500 ns and for 5 us after the other code was
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/sources.inc
 
+* 1 fF on every node for wiring; without it the solver stopped with "timestep too small"
+* at a storage edge (tt and ss_cold)
+.option cshunt=1e-15
+
 * supplies, ramped so that the operating point is the unpowered one
 vdd vdd 0 pwl(0 0 100n {vdd})
 vlv vdd_lv 0 pwl(0 0 100n {vdd_lv})

@@ -123,8 +123,16 @@ Each entry is a failure met while designing, with its cause and the fix taken.
   stays, and each stop is listed with its corner and time.
 - Later still: the compliance bench with the slow knee sweep stopped at ss_cold at
   3.45 us (node ref_fs) with gmin, itl4 and thread count changed; 1 fF on every node
-  (`cshunt`, standing for wiring) let it run at all four corners, and it stays in that
-  bench only. In the four-cycle bench the same option was tried and not finished.
+  (`cshunt`, standing for wiring) let it run at all four corners. The same option let
+  the storage-speed bench run at tt and ss_cold and the hold bench at ss_cold, so those
+  three benches carry it. In the four-cycle bench it moved ss_cold's stop from 313.1 us to
+  4.03 us and left ff_hot unfinished after 30 minutes; 1 fF with 1 Tohm on every node
+  (`rshunt`) stopped ss_cold at 316.6 us, and 1 Tohm alone stopped tt at 417.1 us and
+  ss_cold at 316.6 us. That bench carries neither, and stops at ss_cold (313.1 us) and
+  ff_hot (107.5 us), each on a clock edge. As a diagnostic only, with ideal resistors in
+  place of the six rppd resistors of the store, VDN and test-load cells, ss_cold ran with
+  4 good cycles and ff_hot stopped at 211.3 us, again on a clock edge; the kit resistors
+  are not the only cause.
 
 ## Bias still settling at the first storage
 
@@ -181,14 +189,17 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 
 - Symptom: in CI the four-cycle bench at tt was stopped after 30 minutes and the row
   function_tt had no value.
-- Cause: each storage costs about 2 minutes of simulation. Per iteration the matrix load
-  takes 13 ms, almost all of it in the two channels' phase logic (20 flip-flops as
-  transistors each), and 27 % of the time points were rejected at a tolerance of 1e-4.
-- Fix: none yet. Solving to 1e-3 ran the first 110 us in 235 s against 860 s, but the
-  whole bench then stopped with "timestep too small" at tt (316.8 us), ss_hot, ff_hot and
-  ss_cold, so the bench stays at 1e-4 and over the time-out. A 13-flip-flop state
-  register was tried as well and not kept: it saved 14 % of the logic's transistors and
-  moved the solver stops of other benches.
+- Cause: the run is about 110 clock periods of the two channels' phase logic, simulated
+  as the kit's transistors. Each clock period costs about 130 accepted time points with
+  about 7 Newton iterations each (rejected points included), at about 12 ms an iteration,
+  most of it in the 20 flip-flops of each channel. Alone with its other three corners the
+  tt run takes 24 minutes; beside the rest of a sign-off run it took over 30.
+- Fix: the bench's time-out is raised to 90 minutes (`minutes = 90`). Solving to 1e-3 ran
+  the first 110 us in 235 s against 860 s, but then stopped with "timestep too small" at
+  all four corners, so the bench stays at 1e-4. KLU took 60 % more iterations over the
+  first 5 us, and a 13-flip-flop state register saved 14 % of the logic's transistors and
+  moved the solver stops of other benches; neither was kept. The plan's 60 s for a
+  transient bench is not met by this bench.
 
 ## Hold droop at ff_hot
 
