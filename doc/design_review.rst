@@ -125,7 +125,7 @@ it. "Runs" says whether that bench exists and runs in CI today.
      - medium
      - The hold time is bounded at 1 ms from the end of storage to the start of
        stimulation, and that case is simulated at every corner with x left floating.
-     - rows hold_fs, hold_low (bench hold); hold_low is 18.8 % at ff_hot and stays
+     - rows hold_fs, hold_low (bench hold); hold_low is 18.7 % at ff_hot and stays
        pending: the droop there is gate-induced drain leakage of S1's PMOS half
        (about 110 pA into g at 3.6 V and 85 C)
      - yes, unmet

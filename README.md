@@ -28,11 +28,8 @@ compliance monitor.
 
 All figures below are from the schematic (xschem cells, the kit's devices with junction
 areas from the kit's own formulas, and estimated wire loads), from the sign-off run of
-commit eaa5f84 in a clean clone: `signoff run signoff/rubis.toml`, four corners, eight
-fixed-seed mismatch samples for the copy rows. Rows whose benches changed since then name
-their own runs: `signoff sim signoff/rubis.toml BENCH` at each corner. The four-cycle
-figures are from `signoff sim signoff/rubis.toml cycles` at all four corners on the
-committed bench: 4 at tt and at ss_hot.
+commit e68ec34 in a clean clone by `.ci/run` (`signoff run signoff/rubis.toml`, four
+corners, eight fixed-seed mismatch samples for the copy rows), which ended SIGNOFF OPEN.
 
 ![four cycles at tt](doc/cycles_tt.png) No layout exists yet, so no figure is from an extracted
 netlist. Rows that are not met, or not measured at every corner, stand in
@@ -46,16 +43,16 @@ netlist. Rows that are not met, or not measured at every corner, stand in
 | copy error, 31 uA | 3 % | 2.10 % | ff_hot | met |
 | copy error, 500 uA, 8 mismatch samples | 3 % | 0.047 % | tt | met |
 | copy error, 31 uA, 8 mismatch samples | 3 % | 0.53 % | tt | met |
-| headroom, 0.3 V against 1.5 V | 2 % | 0.45 % | ss_hot | met |
+| headroom, 0.3 V against 1.5 V | 2 % | 0.058 % | ss_hot | met |
 | headroom at 0.15 V (stretch, tt) | 2 % | 0.82 % | tt | met |
-| flag low down to (500 uA) | 0.3 V | 0.17 V | ss_hot | met |
-| current lost when the flag rises, 500 uA | 5 % | 2.23 % | ff_hot | met (`signoff sim` compliance at each corner) |
-| flag low down to (31 uA) | 0.3 V | 0.075 V | ss_cold | met |
-| current lost when the flag rises, 31 uA | 5 % | 3.17 % | tt | met (`signoff sim` compliance at each corner) |
-| output resistance, 500 uA, 1.5 V | 5 MOhm | 18.8 MOhm | ss_cold | met (tt 19.9, ss_hot 28.7, ff_hot 24.6; `signoff sim` rout at each corner) |
+| flag low down to (500 uA) | 0.3 V | 0.18 V | ss_hot | met |
+| current lost when the flag rises, 500 uA | 5 % | 2.23 % | ff_hot | met |
+| flag low down to (31 uA) | 0.3 V | 0.092 V | ss_hot | met |
+| current lost when the flag rises, 31 uA | 5 % | 3.17 % | tt | met |
+| output resistance, 500 uA, 1.5 V | 5 MOhm | 18.8 MOhm | ss_cold | met (greatest 28.7 MOhm, ss_hot) |
 | output resistance (stretch, tt) | 50 MOhm | 19.9 MOhm | tt | missed |
-| storage speed, 500 uA | 1 % | 0.098 % | ss_hot | met (`signoff sim` settle at each corner) |
-| storage speed, 31 uA | 1 % | 0.23 % | ss_hot | met (`signoff sim` settle at each corner) |
+| storage speed, 500 uA | 1 % | 0.098 % | ss_hot | met |
+| storage speed, 31 uA | 1 % | 0.23 % | ss_hot | met |
 | phase margin in storage, 500 uA | 50 deg | 55.9 deg | ss_cold | met |
 | phase margin in storage, 31 uA | 50 deg | 64.8 deg | ff_hot | met |
 | phase margin in stimulation, 500 uA | 50 deg | 84.4 deg | ss_cold | met |
@@ -70,7 +67,7 @@ The project's own rows:
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| copy error after 1 ms of hold, 500 uA | 3 % | 0.69 % | ff_hot | met (`signoff sim` hold at each corner) |
+| copy error after 1 ms of hold, 500 uA | 3 % | 0.69 % | ff_hot | met |
 | copy error after 1 ms of hold, 31 uA | 3 % | 18.7 % | ff_hot | pending: leakage on g (tt 0.53 %, ss_hot 1.0 %, ss_cold 0.28 %) |
 | flag into the 3 kohm test load | low | low | all | met |
 | flag into the 12 kohm test load | high | high | all | met |
@@ -84,9 +81,9 @@ The project's own rows:
 | flag supply current | 2 uA | 1.03 uA | ff_hot | met |
 
 Both planted faults (S1's PMOS gate on p_smp, and S1 opening after Sdac in the logic) are
-caught. A whole sign-off run takes close to an hour on 8 cores, over the 30 minutes
-planned: the four-cycle bench takes about 24 minutes at each corner, against a plan of
-60 s, because the two channels' phase logic is simulated as the kit's transistors, and its
+caught. The whole `.ci/run` of commit e68ec34 took 37 minutes on 8 cores, over the 30
+minutes planned: the four-cycle bench took 33 minutes at tt in it, against a plan of 60 s,
+because the two channels' phase logic is simulated as the kit's transistors, and its
 time-out is raised to 90 minutes (`doc/failures.md`).
 
 ## Operation
