@@ -132,7 +132,12 @@ Each entry is a failure met while designing, with its cause and the fix taken.
   ff_hot (107.5 us), each on a clock edge. As a diagnostic only, with ideal resistors in
   place of the six rppd resistors of the store, VDN and test-load cells, ss_cold ran with
   4 good cycles and ff_hot stopped at 211.3 us, again on a clock edge; the kit resistors
-  are not the only cause.
+  are not the only cause. On the committed circuit, a 0.5 us largest step (`tran 0.5u
+  419u`) gave 4 good cycles at all four corners (`signoff sim` at each corner; at ff_hot
+  the second cycle, 31 uA into 4 kohm, ended 2.68 % off against 3 %). The ff_hot run took
+  62 minutes beside other runs, so that step is not in the committed bench yet: it must
+  first pass a whole clean-clone sign-off run with its time-out. A 10 uV voltage tolerance
+  gave 4 at ss_cold and stopped ff_hot at 211.3 us; gmin at 1e-11 changed neither stop.
 
 ## Bias still settling at the first storage
 
