@@ -125,19 +125,7 @@ Each entry is a failure met while designing, with its cause and the fix taken.
   3.45 us (node ref_fs) with gmin, itl4 and thread count changed; 1 fF on every node
   (`cshunt`, standing for wiring) let it run at all four corners. The same option let
   the storage-speed bench run at tt and ss_cold and the hold bench at ss_cold, so those
-  three benches carry it. In the four-cycle bench it moved ss_cold's stop from 313.1 us to
-  4.03 us and left ff_hot unfinished after 30 minutes; 1 fF with 1 Tohm on every node
-  (`rshunt`) stopped ss_cold at 316.6 us, and 1 Tohm alone stopped tt at 417.1 us and
-  ss_cold at 316.6 us. That bench carries neither, and stops at ss_cold (313.1 us) and
-  ff_hot (107.5 us), each on a clock edge. As a diagnostic only, with ideal resistors in
-  place of the six rppd resistors of the store, VDN and test-load cells, ss_cold ran with
-  4 good cycles and ff_hot stopped at 211.3 us, again on a clock edge; the kit resistors
-  are not the only cause. On the committed circuit, a 0.5 us largest step (`tran 0.5u
-  419u`) gave 4 good cycles at all four corners (`signoff sim` at each corner; at ff_hot
-  the second cycle, 31 uA into 4 kohm, ended 2.68 % off against 3 %). The ff_hot run took
-  62 minutes beside other runs, so that step is not in the committed bench yet: it must
-  first pass a whole clean-clone sign-off run with its time-out. A 10 uV voltage tolerance
-  gave 4 at ss_cold and stopped ff_hot at 211.3 us; gmin at 1e-11 changed neither stop.
+  three benches carry it. The four-cycle bench has its own entry below.
 
 ## Bias still settling at the first storage
 
@@ -205,6 +193,24 @@ Each entry is a failure met while designing, with its cause and the fix taken.
   first 5 us, and a 13-flip-flop state register saved 14 % of the logic's transistors and
   moved the solver stops of other benches; neither was kept. The plan's 60 s for a
   transient bench is not met by this bench.
+
+## Four-cycle bench stops at ss_cold and ff_hot
+
+- Symptom: the four-cycle bench stops with "timestep too small" at ss_cold (313.1 us) and
+  ff_hot (107.5 us), each on a clock edge, so the row function has no value there; tt and
+  ss_hot give 4 good cycles.
+- Cause: not found. Each change below moved the stop to another clock edge or corner:
+  1 fF on every node (ss_cold at 4.03 us, ff_hot unfinished after 30 minutes); 1 fF and
+  1 Tohm on every node (ss_cold at 316.6 us); 1 Tohm alone (tt at 417.1 us, ss_cold at
+  316.6 us); a 10 uV voltage tolerance (ss_cold ran, ff_hot at 211.3 us); gmin at 1e-11
+  (both stops unchanged). As a diagnostic only, ideal resistors in place of the six rppd
+  resistors let ss_cold run and stopped ff_hot at 211.3 us, so the kit resistors are not
+  the only cause.
+- Fix: none committed yet. A 0.5 us largest step (`tran 0.5u 419u`) on the committed
+  circuit gave 4 good cycles at all four corners (`signoff sim` at each corner; at ff_hot
+  the second cycle, 31 uA into 4 kohm, ended 2.68 % off against 3 %). Its ff_hot run took
+  62 minutes beside other runs, so it goes into the bench only with a whole clean-clone
+  sign-off run that shows it inside the bench's time-out. The row stays pending.
 
 ## Hold droop at ff_hot
 
