@@ -49,22 +49,18 @@ cycles: setup all
 	signoff sim signoff/rubis.toml cycles --corner tt
 	PYTHONPATH=. python3 scripts/plot_cycles.py build/signoff/rubis.sim.cycles/spec/cycles/tt/cycles.dat doc/cycles_tt.png
 
-# drawn core: magic runs one script a cell; lvs compares against the cell without its
-# estimated wire loads, which only the schematic carries
+# drawn core: magic runs one script a cell
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := rubis_ota rubis_cascode rubis_store
 
 all: layout
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=build/cells/%.lvs.spice)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@
-
-build/cells/%.lvs.spice: build/cells/%.spice
-	grep -v ' cparasitic ' $< > $@
 
 plot: doc/layout.png
 

@@ -6,6 +6,12 @@ xs x d p_smp p_smp_b p_bp p_bp_b vdd 0 rubis_store
 xc x d vc out dac p_out p_dac p_dac_b p_park vdd 0 rubis_cascode
 xo vdn d vc ib vdd 0 rubis_ota
 xv ibias vdn ib vdd 0 rubis_vdn
+* wiring between the cells and to the pad, as in rubis_core (netlist/rubis.spice)
+cwx x 0 20f
+cwd d 0 20f
+cwvc vc 0 10f
+cwout out 0 50f
+cwdac dac 0 20f
 xpbref bref bref vdd vdd sg13_hv_pmos w=4u l=4u ng=1
 ibref bref 0 1u
 xpbias ibias bref vdd vdd sg13_hv_pmos w=4u l=4u ng=1

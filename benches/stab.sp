@@ -8,6 +8,15 @@ xs xs d p_smp p_smp_b p_bp p_bp_b vdd 0 rubis_store
 xc xc d vcb out dac p_out p_dac p_dac_b p_park vdd 0 rubis_cascode
 xo vdn d vca ib vdd 0 rubis_ota
 xv ibias vdn ib vdd 0 rubis_vdn
+* wiring between the cells and to the pad, as in rubis_core (netlist/rubis.spice); the x
+* and vc wires split across the breaks
+cwxs xs 0 10f
+cwxc xc 0 10f
+cwd d 0 20f
+cwvca vca 0 5f
+cwvcb vcb 0 5f
+cwout out 0 50f
+cwdac dac 0 20f
 
 * bias: 1 uA from a pmos mirror
 xpbref bref bref vdd vdd sg13_hv_pmos w=4u l=4u ng=1

@@ -44,16 +44,4 @@ C {lab_pin.sym} -20 250 0 0 {name=l18 lab=p_park}
 C {lab_pin.sym} 20 280 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l20 lab=vss}
 T {overrides the ota pull-up} 40 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 250 0 0 {name=Cxw model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 220 0 1 {name=l21 lab=x}
-C {lab_pin.sym} 300 280 0 1 {name=l22 lab=vss}
-T {x wire} 340 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 250 0 0 {name=Coutw model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 600 220 0 1 {name=l23 lab=out}
-C {lab_pin.sym} 600 280 0 1 {name=l24 lab=vss}
-T {out wire to pad} 640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 250 0 0 {name=Cdacw model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 220 0 1 {name=l25 lab=dac}
-C {lab_pin.sym} 900 280 0 1 {name=l26 lab=vss}
-T {dac wire} 940 290 0 0 0.2 0.2 {}
 T {vc: 0.75 (31 uA) .. 1.4 V (500 uA, out 0.3 V)} -200 500 0 0 0.25 0.25 {}

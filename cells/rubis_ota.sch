@@ -117,10 +117,6 @@ C {lab_pin.sym} 880 1000 0 0 {name=l78 lab=vbpc}
 C {lab_pin.sym} 920 970 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 920 1000 0 1 {name=l80 lab=vdd}
 T {long: mirror vsd 0.3 V} 940 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1250 0 0 {name=Coutw model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 1220 0 1 {name=l81 lab=out}
-C {lab_pin.sym} 0 1280 0 1 {name=l82 lab=vss}
-T {vc wire} 40 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1250 0 0 {name=Ccomp model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1220 0 1 {name=l83 lab=out}
 C {lab_pin.sym} 300 1280 0 1 {name=l84 lab=vss}

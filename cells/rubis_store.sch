@@ -136,27 +136,3 @@ C {lab_pin.sym} 580 1000 0 0 {name=l64 lab=bg}
 C {lab_pin.sym} 620 970 0 1 {name=l65 lab=p_bp_b}
 C {lab_pin.sym} 620 1000 0 1 {name=l66 lab=vdd}
 T {bd = p_bp_b and not bg: the dummy closes only after Sbp is off, whatever the level shifter's skew; no static current} 640 1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1250 0 0 {name=Cxg model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 1220 0 1 {name=l67 lab=x}
-C {lab_pin.sym} 0 1280 0 1 {name=l68 lab=g}
-T {x to g wire estimate} 40 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1250 0 0 {name=Cgw model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 300 1220 0 1 {name=l69 lab=g}
-C {lab_pin.sym} 300 1280 0 1 {name=l70 lab=vss}
-T {g wire, shielded} 340 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 1250 0 0 {name=Cbw model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 600 1220 0 1 {name=l71 lab=b}
-C {lab_pin.sym} 600 1280 0 1 {name=l72 lab=vss}
-T {bottom plate to substrate} 640 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 1250 0 0 {name=Cxw model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 900 1220 0 1 {name=l73 lab=x}
-C {lab_pin.sym} 900 1280 0 1 {name=l74 lab=vss}
-T {x wire} 940 1290 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=Cdw model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 1 {name=l75 lab=d}
-C {lab_pin.sym} 0 1530 0 1 {name=l76 lab=vss}
-T {d wire} 40 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 1500 0 0 {name=Cmw model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 1470 0 1 {name=l77 lab=m}
-C {lab_pin.sym} 300 1530 0 1 {name=l78 lab=vss}
-T {m wire} 340 1540 0 0 0.2 0.2 {}

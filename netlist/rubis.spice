@@ -23,6 +23,15 @@ xota vdn d vc ib_ota vdd vss rubis_ota
 xstore x d p_smp p_smp_b p_bp p_bp_b vdd vss rubis_store
 xcascode x d vc out dac p_out p_dac p_dac_b p_park vdd vss rubis_cascode
 
+* wiring between the drawn cells and to the pad, which no layout draws yet: estimates for
+* about 100 um of Metal2 between store, cascode and OTA, and the longer runs to the
+* electrode's pad and the shared DAC line. The cells' own wiring comes from their extraction
+cwx x vss 20f
+cwd d vss 20f
+cwvc vc vss 10f
+cwout out vss 50f
+cwdac dac vss 20f
+
 * compliance flag and production test load
 xflag vc flag_hv flag vdd vdd_lv vss rubis_flag
 xtestload out en_lo_b en_hi_b vdd rubis_testload

@@ -318,9 +318,9 @@ Each entry is a failure met while designing, with its cause and the fix taken.
 
 - Symptom: "the schematic holds ideal elements, which can't be drawn: XCoutw".
 - Cause: the cparasitic elements that stand for wiring in the cell schematics.
-- Fix: make writes build/cells/CELL.lvs.spice without them for the analog configurations;
-  the schematics keep them until the whole core is drawn and the whole-driver rows
-  simulate the extracted netlists.
+- Fix: the drawn cells' schematics lost them once the whole-driver rows simulated the
+  extracted netlists; the wiring between the cells, which no layout draws, is an estimate
+  in rubis_core (netlist/rubis.spice) and in the stability bench.
 
 ## Minimum area on stacked vias
 
