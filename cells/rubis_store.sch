@@ -114,12 +114,12 @@ C {lab_pin.sym} 580 750 0 0 {name=l50 lab=bg}
 C {lab_pin.sym} 620 780 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 620 750 0 1 {name=l52 lab=vss}
 T {ron 240 ohm at ss_hot} 640 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 750 0 0 {name=Sbpdummy w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 750 0 0 {name=Sbpdummy w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 720 0 1 {name=l53 lab=b}
 C {lab_pin.sym} 880 750 0 0 {name=l54 lab=bd}
 C {lab_pin.sym} 920 780 0 1 {name=l55 lab=b}
 C {lab_pin.sym} 920 750 0 1 {name=l56 lab=vss}
-T {takes from b the charge the slow edge leaves there; trimmed from the simulated step of g - b, -0.08 to +0.11 mV at 31 uA over corners} 940 790 0 0 0.2 0.2 {}
+T {takes from b the charge the slow edge leaves there; trimmed on the extracted cell, where the wiring of bd adds 2.2 fF to b: 1 um on the schematic gave -0.08 to +0.11 mV, 0.5 um drawn gives -0.29 to -0.60 mV (pedestal_sbp, open)} 940 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=Rbg model=rppd w=0.5e-6 l=240e-6 body=vdd m=1 b=0 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 1 {name=l57 lab=p_bp}
 C {lab_pin.sym} 0 1030 0 1 {name=l58 lab=bg}

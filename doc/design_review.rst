@@ -92,13 +92,15 @@ it. "Runs" says whether that bench exists and runs in CI today.
        by gm1*C_xg*dx/Cmem with no loop gain to divide it; 0.35 fF with 2 pF takes the
        output resistance under 5 MOhm.
      - medium
-     - C_xg at most 0.5 fF with 9 pF; g shielded in the layout; the schematic carries
-       an estimated 0.5 fF from x to g until the core is drawn.
-     - rout and copy_low on the schematic with the estimate; bench rout_terms shows
-       that the 0.5 fF estimate alone gives about 22 MOhm at tt; row store_c_xg
-       (signoff/rubis_store.toml) reads 0 fF from x to g in the drawn store cell, whose
-       extracted netlist the whole-driver rows do not simulate yet (signoff/pending)
-     - partly
+     - C_xg at most 0.5 fF with 9 pF; g shielded in the layout; the schematic carried
+       an estimated 0.5 fF from x to g until the core was drawn.
+     - rout and copy_low at every corner on the extracted core (signoff/rubis.toml simulates
+       the drawn store, cascode and OTA as extracted): row store_c_xg
+       (signoff/rubis_store.toml) reads 0 fF from x to g in the drawn store cell, and the
+       output resistance is 120.7 to 279.0 MOhm (207.9 at tt, above the stretch of 50)
+       against 18.8 to 28.7 MOhm on the schematic with its 0.5 fF estimate; bench rout_terms
+       splits the terms
+     - yes
    * - C1
      - The rows that the specification holds on the extracted core (copy, headroom,
        output resistance, storage speed, phase margin) are judged on the schematic
@@ -107,15 +109,15 @@ it. "Runs" says whether that bench exists and runs in CI today.
      - high
      - An analog configuration of the drawn core, its extracted netlist simulated in
        the whole driver by the same benches at every corner, with the same limits.
-     - partly built: the OTA (43.0 x 48.2 um, 108 fF of extracted wiring) and the
-       cascode (33.7 x 18.3 um, 47 fF) are drawn, DRC and LVS clean, each with its block
-       rows on the extracted netlist (signoff/rubis_ota.toml, signoff/rubis_cascode.toml).
-       With both extracted, the storage phase margin at 500 uA and ss_cold read 54.0
-       degrees against 55.9 on the schematic (stab bench, outside CI). The store cell
-       (83.3 x 83.6 um) is drawn too, with its hold droop on the extracted netlist
-       (signoff/rubis_store.toml), but the whole-driver rows still simulate schematics;
-       listed in signoff/pending (layout)
-     - partly
+     - built: the OTA (43.0 x 48.2 um), the cascode (33.7 x 18.3 um) and the store cell
+       (83.3 x 83.6 um, Cmem over the devices) are drawn, DRC and LVS clean in their own
+       configurations (signoff/rubis_ota.toml, rubis_cascode.toml, rubis_store.toml), and
+       every bench of signoff/rubis.toml simulates their extracted netlists at every corner
+       with the same limits; the wiring between the three cells, which no layout draws, is
+       an estimate in rubis_core. Every binding row built so far holds there; pedestal_s1
+       and pedestal_sbp do not (L5). Rows that moved by more than a fifth of their margin
+       are in doc/failures.md.
+     - yes
    * - C2
      - tl_lo and tl_hi swapped at the top level: no transistor bench turns on a test
        load, so every row passes while every good part would fail its production
@@ -192,9 +194,11 @@ it. "Runs" says whether that bench exists and runs in CI today.
        0.5 fF x-to-g wire estimate; S1 itself adds nothing measurable.
      - low
      - None on the schematic. The drawn store cell must keep x to g under about 0.17 fF
-       for the stretch; 0.5 fF, the budget of R8, gives about 20 MOhm.
-     - rows rout, rout_stretch (bench rout); bench rout_terms prints the split
-     - yes, stretch unmet
+       for the stretch; 0.5 fF, the budget of R8, gives about 20 MOhm. The drawn cell has
+       no extracted capacitance from x to g, and on the extracted core the output
+       resistance is 207.9 MOhm at tt.
+     - rows rout, rout_stretch (bench rout, extracted core); bench rout_terms prints the split
+     - yes, stretch met on the extracted core
    * - L4
      - ff_hot, 31 uA, output swept into compliance: with the droop of L2 gone, the
        current lost 5.11 % before the flag rose, against 5 %. The trip sat 1.0 V below
@@ -206,6 +210,21 @@ it. "Runs" says whether that bench exists and runs in CI today.
      - rows flag_low_loss, flag_fs_loss, flag_trip, flag_current, testload_low_flag,
        testload_high_flag at every corner
      - yes
+   * - L5
+     - Whole driver on the extracted core, 31 uA: S1's step on g +0.43 to +1.72 mV and
+       Sbp's -1.04 to -1.66 mV against 0.35 and 0.2 mV, from 20.7 fF between the middle
+       node m (a 0.7 V step as S1 opens) and g, and 4.1 fF between bd (rising while b
+       floats) and b, in the first drawing of the store cell.
+     - medium
+     - S1b's strips joined by straps inside the device, no column of S1b in the bus
+       channel, the follower's vss strip between m and its gate column, b's bus beside vss
+       and d, the dummy retrimmed to 0.5 um on the extracted cell: g to m 5.6 fF, b to bd
+       2.2 fF; S1's step +0.01 to +0.86 mV and Sbp's -0.29 to -0.60 mV. What remains is in
+       the devices' own geometry; closing it needs a change of the circuit. Both rows are
+       listed in signoff/pending with these figures (doc/failures.md).
+     - rows pedestal_s1, pedestal_sbp (bench switches, every corner, extracted store
+       cell); copy_low, copy_low_mismatch, hold_low
+     - yes, unmet
    * - R9
      - Review of the T-switch, ff_hot, 31 uA: if the x side opens while the g-side NMOS
        gate is still near 0.6 to 0.9 V, the x-side NMOS kicks m down to 0.02 to 0.3 V and

@@ -54,9 +54,10 @@ proc strips {name which} {
 }
 
 # bus channel: one m2 track a net, filled in at the end over the x range of its drops.
-# g is lowest, with vss beside it, so that no switching net runs along it. Columns from
+# g is lowest, with vss beside it, so that no switching net runs along it; b has vss and d
+# beside it, not bd, whose rise while b floats would couple onto the held value. Columns from
 # the two rows at the same x short where their spans meet: keep them 0.62 um apart.
-set buses {g vss d b bd gpb gna gpa m x p_smp_b p_bp_b vdd gnb bg}
+set buses {g vss b d bd gpb gna gpa m x p_smp_b p_bp_b vdd gnb bg}
 set ybus0 1.2
 proc ybus {net} {
     global buses ybus0
@@ -84,6 +85,22 @@ proc wire {name which net} {
         drop $net $x $ym
     }
 }
+
+# one side's strips joined by an m2 strap across the device at y, to the strips in
+# `more` too, and down one m3 column at xcol when given: a held net then runs one column
+# through the channel in place of one a strip beside the other net's columns
+proc strap {name which net y more {xcol ""}} {
+    set xs [concat [strips $name $which] $more]
+    foreach x $xs { via via1 $x $y }
+    if {$xcol ne ""} { lappend xs $xcol }
+    rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
+    if {$xcol ne ""} {
+        via via2 $xcol $y
+        drop $net $xcol $y
+    }
+}
+proc strip {name i} { lindex [dict get $::dev $name] 0 $i }
 
 # gate row to a column beside the device: left of an n device, right of a p device
 proc gate {name net} {
@@ -120,7 +137,7 @@ set x [mos DM1a n 6 0.6 1 [expr {$x + $gap}] $yn]
 set x [mos M1 n 6 0.6 6 [expr {$x + 1.4}] $yn]
 set x [mos DM1b n 6 0.6 1 [expr {$x + 1.4}] $yn]
 set x [mos Sbp n 4 0.45 2 [expr {$x + $gap}] $yn]
-set x [mos Sbpdummy n 1 0.45 1 [expr {$x + $gap}] $yn]
+set x [mos Sbpdummy n 0.5 0.45 1 [expr {$x + $gap}] $yn]
 set x [mos Dgn n 2 0.45 1 [expr {$x + $gap}] $yn]
 set x [mos MIN n 1 0.45 1 [expr {$x + $gap}] $yn]
 set x [mos MAN n 2 0.45 1 [expr {$x + $gap}] $yn]
@@ -136,12 +153,18 @@ drop vss -1.6 [ybus vss]
 pin vss m1 -1.9 [expr {$ytapn + 0.37}] -1.3 [expr {$ytapn + 0.63}]
 
 wire S1AN d m; wire S1AN s x; gate S1AN gna
-# s1b: m on the end strips, so that g has less junction and sits away from the gate columns
-wire S1BN d m; wire S1BN s g; gate S1BN gnb
+# s1b: m on the end strips, so that g has less junction and sits away from the gate columns.
+# No column of s1b runs through the channel: m joins s1a's last strip by a strap low in
+# the device and g joins the diode Dn by a strap high in it, so that m, which moves by
+# 0.7 V when S1 opens, has no column beside g (20.7 fF with a column a strip, 1.7 mV on g)
+strap S1BN d m -3.4 [strip S1AN 24]; gate S1BN gnb
 wire Dn d g; wire Dn s g; gate Dn gpa
+strap S1BN s g -1.0 {}
+rect m2 [lindex [strips S1BN s] end] -1.15 [strip Dn 0] -0.85
 wire M1 d d; wire M1 s vss; set xgm1 [gate M1 g]
 wire Sbp d b; wire Sbp s vss; gate Sbp bg
-wire Sbpdummy d b; wire Sbpdummy s b; gate Sbpdummy bd
+# the dummy's b strips strapped to Sbp's, so that no b column runs beside its gate column
+strap Sbpdummy d b -0.30 [concat [strips Sbpdummy s] [strip Sbp 2]]; gate Sbpdummy bd
 wire Dgn d bd; wire Dgn s vss; gate Dgn bg
 wire MIN d gpb; wire MIN s vss; gate MIN gnb
 wire MAN d gpa; wire MAN s vss; gate MAN gnb
@@ -152,7 +175,11 @@ set yp 17.5
 mos S1AP p 5 0.45 24 0.0 $yp
 set x [mos S1BP p 5 0.45 8 $xs1b $yp]
 wire S1AP d m; wire S1AP s x; gate S1AP gpa
-wire S1BP d m; wire S1BP s g; gate S1BP gpb
+# s1b's p half as its n half: m strapped to s1a low, g strapped high and down one column
+# over a g strip, the only column in the channel between s1a's and s1b's gate columns
+strap S1BP d m 13.1 [strip S1AP 24]
+strap S1BP s g 16.9 {} [strip S1BP 5]
+gate S1BP gpb
 
 # gate resistors above the p row: rppd bars in series over the n-well, rgnb 5 x 23 um,
 # rbg 10 x 24 um
@@ -211,7 +238,7 @@ wire MCS d m; wire MCS s vdd; gate MCS gna
 wire MAP d gpa; wire MAP s p_smp_b; gate MAP gnb
 wire MBP d gna; wire MBP s vdd; gate MBP gpa
 wire Dgp d bd; wire Dgp s p_bp_b; gate Dgp bg
-wire MF d vss; wire MF s m; gate MF g
+wire MF d m; wire MF s vss; gate MF g
 wire MIP d gpb; wire MIP s m; gate MIP gnb
 
 # wells and their taps

@@ -417,3 +417,50 @@ Each entry is a failure met while designing, with its cause and the fix taken.
   nothing between them.
 - Fix: g on the lowest bus of the channel, with vss beside it over the whole cell: 0.15 fF
   from bd, and none from x.
+
+## Pedestals on g once the whole driver simulated the drawn store cell
+
+- Symptom: the first whole-driver run on the extracted core (switches bench, all four
+  corners) gave S1's step on g at +0.43 to +1.72 mV against 0.35 mV, and Sbp's at -1.04 to
+  -1.66 mV against 0.2 mV; on the schematic they were -0.24 to +0.11 and -0.08 to +0.14 mV.
+  The copy rows still held.
+- Cause: 20.7 fF from the middle node m to g, which m's 0.7 V step as S1 opens puts on
+  9 pF: each strip of S1b's p half ran its own m3 column through the bus channel beside the
+  other net's columns (13.4 fF), the n half's strips likewise (4.6 fF), and the follower's
+  m strip sat beside its g gate column (1.6 fF). For Sbp, 4.1 fF from bd to b: the b and bd
+  buses were neighbours over about 30 um, and bd rises while b floats.
+- Attempt 1: S1b's strips of each net joined by an m2 strap inside the device (m to S1a's
+  last strip, g to the diode Dn on the n side and down one column over a g strip on the p
+  side), and the follower's strips swapped so that vss lies between m and its gate column:
+  g to m 5.6 fF, S1's step +0.01 to +0.86 mV (ff_hot).
+- Attempt 2: b moved beside vss and d, bd one track further, and the dummy's b strips
+  strapped to Sbp's: b to bd 2.1 fF, Sbp's step -0.49 to -0.92 mV.
+- Attempt 3: the dummy retrimmed on the extracted cell, 0.5 um wide in place of 1 um:
+  Sbp's step -0.29 to -0.60 mV; 0.3 um gave -0.22 to -0.48 mV and 0 um extrapolates to
+  about -0.3 mV at ff_hot, so the dummy alone cannot close it.
+- Left open: what remains is in the devices' own geometry, S1b's interleaved m and g
+  strips (5.6 fF for 72 um of strip) and the dummy's gate head beside b (about 1.3 fF).
+  Closing either needs a change of the circuit (m held at g's level rather than 0.7 V
+  above it, or a dummy driven by a slower edge), which is a change of the architecture
+  and its review. Both rows stand in signoff/pending with these figures; the binding copy
+  rows, which these steps feed, are met on the extracted core.
+
+## Rows that moved when the whole driver simulated the extracted core
+
+The run of signoff/rubis.toml with the drawn store, cascode and OTA extracted, against the
+schematic figures of the clean-clone run of 0a350f3. Rows that moved by more than a fifth
+of their margin:
+
+- rout: 18.8 to 120.7 MOhm at the worst corner (207.9 at tt). Cause: the schematic carried
+  an estimated 0.5 fF from x to g, which set the output resistance (bench rout_terms); the
+  drawn cell has none, so the loop with M1 sets it. Not a failure; listed for the rule.
+- pm_store_fs: 55.9 to 54.4 degrees at ss_cold. Cause: the extracted wiring of the OTA and
+  the cascode on d, x and vc (108 fF and 47 fF in all); with those two cells alone extracted
+  it read 54.0 degrees. Fix: none needed; 4.4 degrees of margin remain.
+- hold_low: 2.13 to 2.35 % at ff_hot, and flag_low_loss 4.53 to 4.66 %, both at 31 uA.
+  Cause: S1's step on g, +0.86 mV at ff_hot on the extracted cell (pedestal_s1, open),
+  which copy_low shows too (0.75 to 1.00 %). The droop itself did not move (1.42 to
+  1.39 %/ms).
+- ron_s2: 73.1 to 76.5 ohm at ss_hot. Cause: the resistance of the drawn output path,
+  extracted with the cascode (parasitics "rc"); the cascode's own configuration reads the
+  same 76.5 ohm.
