@@ -82,3 +82,13 @@ CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_hot_lv,ff_hot_lv_wcs,ff_hot_wcs
 .PHONY: crossings
 crossings: all
 	signoff sim crossings/rubis_crossings.toml switches flag stab testload power --corner $(CROSSINGS) -j 2 --out build/crossings
+
+# the logic through the stock OpenROAD flow into build/flow, timed at its slow and fast corners
+.PHONY: flow flow-picture
+FLOW_GDS := build/flow/results/ihp-sg13g2/rubis_logic/base/6_final.gds
+
+flow:
+	bash flow/run.sh
+
+flow-picture: flow
+	python3 flow/picture.py doc/flow.png $(FLOW_GDS)

@@ -1,0 +1,64 @@
+#!/usr/bin/env bash
+# the logic through the stock ORFS flow, then the final layout's routing rules and timing
+# at the slow and fast corners; run from the project's root
+set -euo pipefail
+
+root=$(pwd)
+out=$(realpath -m "${SIGNOFF_DIR:-build/flow}")
+cores=${NUM_CORES:-$(nproc)}
+config=$root/flow/config.mk
+fail() { echo "flow: $*" >&2; exit 1; }
+
+[ -f "$config" ] || fail "run from the project's root ($config not found)"
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold OpenROAD-flow-scripts"
+for tool in make openroad yosys klayout; do
+  command -v "$tool" > /dev/null || fail "$tool not found"
+done
+
+orfs=(make -s -f "$FLOW_HOME/Makefile" "DESIGN_CONFIG=$config" "WORK_HOME=$out" "NUM_CORES=$cores")
+setting() { "${orfs[@]}" "print-$1" | sed -n "s/^$1: *//p"; }
+results=$(setting RESULTS_DIR)
+reports=$(setting REPORTS_DIR)
+logs=$(setting LOG_DIR)
+[ -n "$results" ] && [ -n "$reports" ] && [ -n "$logs" ] || fail "the flow's folders are not set"
+
+# a fresh run each time, the seed is fixed in config.mk
+rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/check"
+mkdir -p "$out/check"
+"${orfs[@]}" finish > "$out/flow.log" 2>&1 || { tail -n 40 "$out/flow.log" >&2; fail "the flow stopped, see $out/flow.log"; }
+
+# the router's own count, which its metric must repeat
+drc_report=$reports/5_route_drc.rpt
+[ -f "$drc_report" ] || fail "$drc_report not found"
+routed=$(grep -c '^violation type:' "$drc_report" || true)
+metric=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
+  "$logs/5_2_route.json") || fail "no routing violation count in $logs/5_2_route.json"
+[ "$routed" = "$metric" ] || fail "$drc_report lists $routed violations, the router's metric $metric"
+
+RESULTS_DIR=$results CHECK_DIR=$out/check RUBIS_SDC=$root/flow/constraint.sdc \
+SLOW_LIB_FILES=$(setting SLOW_LIB_FILES) FAST_LIB_FILES=$(setting FAST_LIB_FILES) RCX_RULES=$(setting RCX_RULES) \
+  openroad -no_init -no_splash -exit -threads "$cores" "$root/flow/check.tcl" > "$out/check/check.log" 2>&1 \
+  || { tail -n 20 "$out/check/check.log" >&2; fail "the final check stopped, see $out/check/check.log"; }
+
+[ -f "$out/check/final_drc.rpt" ] || fail "the final layout's routing check wrote no report"
+final=$(grep -c '^violation type:' "$out/check/final_drc.rpt" || true)
+for report in check_setup electrical; do
+  [ -f "$out/check/$report.rpt" ] || fail "$report.rpt not written"
+  if grep -q '[^[:space:]]' "$out/check/$report.rpt"; then
+    cat "$out/check/$report.rpt" >&2
+    fail "$report.rpt is not empty"
+  fi
+done
+
+number='-?[0-9]+\.[0-9]+'
+figures=()
+for name in setup_slow_ns hold_slow_ns setup_fast_ns hold_fast_ns; do
+  line=$(grep -E "^check: $name = " "$out/check/check.log" || true)
+  [[ $line =~ ^check:\ $name\ =\ ($number)$ ]] || fail "no $name in $out/check/check.log"
+  # an unconstrained corner reports an infinite slack
+  awk -v x="${BASH_REMATCH[1]}" 'BEGIN { exit !(x > -1000 && x < 1000) }' || fail "$name is not finite: $line"
+  figures+=("$name = ${BASH_REMATCH[1]}")
+done
+
+echo "route_violations = $(( routed > final ? routed : final ))"
+printf '%s\n' "${figures[@]}"

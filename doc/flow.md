@@ -1,0 +1,97 @@
+# Logic implementation flow
+
+The driver's logic is placed and routed by the stock OpenROAD-flow-scripts (ORFS) flow on the
+ihp-sg13g2 platform, from the RTL under rtl/ to a routed and filled layout. One script,
+flow/run.sh, runs the flow and then checks the final layout. It prints the routing violation
+count and the worst setup and hold slack at the slow and fast corners, which the `flow` bench
+of signoff/rubis.toml holds to the specification's rows (no violation, no negative slack).
+
+![Routed logic, metal fill hidden](flow.png)
+
+## Running
+
+    make flow                      # into build/flow; NUM_CORES sets the cores (default: nproc)
+    make flow-picture              # the same, then doc/flow.png from the final GDS
+    signoff sim signoff/rubis.toml flow --corner tt --out build/w_flow
+
+The script runs from the project's root and writes into `$SIGNOFF_DIR` when that is set. It
+exits non-zero and prints no figure when a tool, a report or a figure is missing, when the
+flow or the final check stops, or when the router's report and its metric disagree. The flow
+takes about one minute on three cores.
+
+## Flow
+
+| setting | value | reason |
+|---|---|---|
+| top, sources | `DESIGN_NAME`, `VERILOG_FILES` in flow/config.mk | every rtl/*.sv is read; the top picks its modules |
+| front end | Yosys with slang | SystemVerilog as written |
+| corners | `CORNERS = slow fast` | repair at both corners, as timed |
+| liberty | sg13g2_stdcell slow 1.08 V 125 C, fast 1.32 V -40 C | the platform's corner views |
+| die, core | 140 x 140 um, core 20 um inside | the stock power ring needs a core of at least 100 um |
+| clock tree | cluster size 8, buffer distance 100 um | the library's fanout limit of 8 binds the tree too |
+| after the tree | SDC sourced again, then repair_timing, hold margin 0.1 ns | port budgets move to the tree's mean arrival |
+| fill | sg13g2_fill_1 and _2 only, metal fill on | decap cells break rule M1.b beside some cells |
+| seed | `OR_SEED = 1` | the detailed router's only seed |
+
+The stages are synthesis, floorplan with the stock power grid, global placement, I/O placement,
+resizing, detailed placement, clock tree synthesis with the timing repair above, global route
+with its incremental repair, detailed route, fill cells, metal fill and the final GDS merge.
+The die size is set by the stock power ring, not by the logic, whose 93 cells take 1760 um2.
+
+## Constraints
+
+The clock is 20 MHz (50 ns) with 0.25 ns of setup and 0.1 ns of hold uncertainty for the
+chip's tree ahead of the block. Every cell and net delay is derated by 5 %, early and late.
+Port budgets count from the mean clock arrival at the block's registers, as the chip's digital
+core has a tree of its own.
+
+| ports | driver | load | input or output delay | reason |
+|---|---|---|---|---|
+| clk, rst_n, store, stim | sg13g2_buf_4 | | 20 ns max, 0.2 ns min | registers of the digital core on the same clock, a long route across the channel array |
+| flag (rubis_logic) | sg13g2_inv_1 | | bound of 50 ns, no hold check | asynchronous, from the flag's down shifter into a synchroniser |
+| p_*, tl_* | | 15 fF | 20 ns max, 0 min | level shifter (about 10 fF, under 10 ns) and its switch within the period |
+| other outputs | | 15 fF | 20 ns max, 0 min | registered in the digital core after the same route |
+
+The synchronisers of store and stim are timed as synchronous paths, which is the tighter case
+for hold.
+
+## Final check
+
+flow/check.tcl reads the final database (6_final.odb, with fill) into OpenROAD. It runs the
+detailed router's rule check on the whole layout again, then extracts the routed wires with
+the platform's OpenRCX rules. Resistance and capacitance are scaled by 1.11 for the slow corner
+and by 0.89 for the fast one, the spread of about 11 % about nominal that the sign-off timing
+uses for this kit. Each corner gets its own Liberty and parasitics in one session, the
+project's SDC is read with the clock propagated, and the 5 % derate is set again. Recovery and
+removal checks on the reset pins are part of the setup and hold figures. The check fails when
+`check_setup` finds unconstrained or unclocked paths, or when any slew, capacitance or fanout
+limit is broken.
+
+route_violations is the larger of the detailed router's final count (5_route_drc.rpt, which
+must equal its metric) and the count on the final layout.
+
+## Results
+
+Run `signoff sim signoff/rubis.toml flow --corner tt --out build/w_flow/sim`, rubis_phase as
+top, on three cores. The figures are from the routed and extracted layout.
+
+| figure | value | binding path |
+|---|---|---|
+| route_violations | 0 | |
+| setup_slow_ns | 28.616 | p_park register to its output port (20 ns budget) |
+| hold_slow_ns | 0.2015 | store into its synchroniser |
+| setup_fast_ns | 29.280 | p_park register to its output port |
+| hold_fast_ns | 0.1069 | state[0] feedback |
+
+Synthesis gives 63 cells (20 flip-flops, the state one-hot). The flow adds 5 clock buffers and
+27 repair buffers, 16 of them for the hold margin. `make flow` into build/flow gave the same
+figures to the last digit. On that layout with the derate set to 1, hold at the fast corner
+reads 0.1169 ns and setup at the slow corner 28.670 ns.
+
+Not run: the flow's `make lvs`, which fails as installed, and the kit's KLayout DRC deck on the
+final GDS. The routing check is the detailed router's own rule engine.
+
+## Tool notes
+
+`adjust_rc` scales the values that `extract_parasitics` found, not the last adjusted ones: a
+second call of 0.89/1.11 for the fast corner gave 0.80 of nominal. The fast corner takes 0.89.
