@@ -38,8 +38,9 @@ set_input_delay {*}$outside -max 20 $core_inputs
 set_input_delay {*}$outside -min 0.2 $core_inputs
 
 # the flag is asynchronous and goes into a synchroniser: it keeps a bound of one period,
-# with no hold check
+# with no hold check, and its input delay only gives it the clock
 if {[llength $flag_inputs]} {
+  set_input_delay {*}$outside 0 $flag_inputs
   set_max_delay -ignore_clock_latency -from $flag_inputs 50
   set_false_path -hold -from $flag_inputs
 }

@@ -48,12 +48,16 @@ core has a tree of its own.
 | ports | driver | load | input or output delay | reason |
 |---|---|---|---|---|
 | clk, rst_n, store, stim | sg13g2_buf_4 | | 20 ns max, 0.2 ns min | registers of the digital core on the same clock, a long route across the channel array |
-| flag (rubis_logic) | sg13g2_inv_1 | | bound of 50 ns, no hold check | asynchronous, from the flag's down shifter into a synchroniser |
+| flag (rubis_logic) | sg13g2_inv_1 | | 0 ns for its clock, bound of 50 ns, no hold check | asynchronous, from the flag's down shifter into a synchroniser |
 | p_*, tl_* | | 15 fF | 20 ns max, 0 min | level shifter (about 10 fF, under 10 ns) and its switch within the period |
 | other outputs | | 15 fF | 20 ns max, 0 min | registered in the digital core after the same route |
 
 The synchronisers of store and stim are timed as synchronous paths, which is the tighter case
 for hold.
+
+The rows for flag, tl_* and the status outputs apply once rubis_logic is the top. They have been
+run only on a stand-in top with those ports around rubis_phase, where the script met every
+row, and not on rubis_logic itself.
 
 ## Final check
 
