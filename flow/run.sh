@@ -17,31 +17,37 @@ done
 
 orfs=(make -s -f "$FLOW_HOME/Makefile" "DESIGN_CONFIG=$config" "WORK_HOME=$out" "NUM_CORES=$cores")
 setting() { "${orfs[@]}" "print-$1" | sed -n "s/^$1: *//p"; }
-results=$(setting RESULTS_DIR)
-reports=$(setting REPORTS_DIR)
-logs=$(setting LOG_DIR)
-[ -n "$results" ] && [ -n "$reports" ] && [ -n "$logs" ] || fail "the flow's folders are not set"
+for name in RESULTS_DIR REPORTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES RCX_RULES; do
+  declare "$name=$(setting $name)"
+  [ -n "${!name}" ] || fail "the flow does not set $name"
+done
 
 # a fresh run each time, the seed is fixed in config.mk
 rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/check"
 mkdir -p "$out/check"
 "${orfs[@]}" finish > "$out/flow.log" 2>&1 || { tail -n 40 "$out/flow.log" >&2; fail "the flow stopped, see $out/flow.log"; }
 
-# the router's own count, which its metric must repeat
-drc_report=$reports/5_route_drc.rpt
-[ -f "$drc_report" ] || fail "$drc_report not found"
-routed=$(grep -c '^violation type:' "$drc_report" || true)
-metric=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
-  "$logs/5_2_route.json") || fail "no routing violation count in $logs/5_2_route.json"
-[ "$routed" = "$metric" ] || fail "$drc_report lists $routed violations, the router's metric $metric"
+# a report with text but no violation in the router's format is not read as clean
+violations() {
+  [ -f "$1" ] || fail "$1 not found"
+  local count
+  count=$(grep -c '^violation type:' "$1" || true)
+  if [ "$count" = 0 ] && grep -q '[^[:space:]]' "$1"; then fail "$1 holds no violation that can be read"; fi
+  echo "$count"
+}
 
-RESULTS_DIR=$results CHECK_DIR=$out/check RUBIS_SDC=$root/flow/constraint.sdc \
-SLOW_LIB_FILES=$(setting SLOW_LIB_FILES) FAST_LIB_FILES=$(setting FAST_LIB_FILES) RCX_RULES=$(setting RCX_RULES) \
+# the router's own count, which its metric must repeat
+routed=$(violations "$REPORTS_DIR/5_route_drc.rpt")
+metric=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
+  "$LOG_DIR/5_2_route.json") || fail "no routing violation count in $LOG_DIR/5_2_route.json"
+[ "$routed" = "$metric" ] || fail "5_route_drc.rpt lists $routed violations, the router's metric $metric"
+
+CHECK_DIR=$out/check RUBIS_SDC=$root/flow/constraint.sdc RESULTS_DIR=$RESULTS_DIR \
+SLOW_LIB_FILES=$SLOW_LIB_FILES FAST_LIB_FILES=$FAST_LIB_FILES RCX_RULES=$RCX_RULES \
   openroad -no_init -no_splash -exit -threads "$cores" "$root/flow/check.tcl" > "$out/check/check.log" 2>&1 \
   || { tail -n 20 "$out/check/check.log" >&2; fail "the final check stopped, see $out/check/check.log"; }
 
-[ -f "$out/check/final_drc.rpt" ] || fail "the final layout's routing check wrote no report"
-final=$(grep -c '^violation type:' "$out/check/final_drc.rpt" || true)
+final=$(violations "$out/check/final_drc.rpt")
 for report in check_setup electrical; do
   [ -f "$out/check/$report.rpt" ] || fail "$report.rpt not written"
   if grep -q '[^[:space:]]' "$out/check/$report.rpt"; then
