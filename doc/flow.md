@@ -17,7 +17,7 @@ of signoff/rubis.toml holds to the specification's rows (no violation, no negati
 The script runs from the project's root and writes into `$SIGNOFF_DIR` when that is set. It
 exits non-zero and prints no figure when a tool, a report or a figure is missing, when the
 flow or the final check stops, or when the router's report and its metric disagree. The flow
-takes about one minute on three cores.
+takes about one minute on two or three cores.
 
 ## Flow
 
@@ -76,8 +76,8 @@ must equal its metric) and the count on the final layout.
 
 ## Results
 
-Run `signoff sim signoff/rubis.toml flow --corner tt --out build/w_flow/sim`, rubis_phase as
-top, on three cores. The figures are from the routed and extracted layout.
+Run `signoff sim signoff/rubis.toml flow --corner tt --out build/w_flow/sim` at commit b9178af,
+rubis_phase as top, on three cores. The figures are from the routed and extracted layout.
 
 | figure | value | binding path |
 |---|---|---|
@@ -88,8 +88,8 @@ top, on three cores. The figures are from the routed and extracted layout.
 | hold_fast_ns | 0.1069 | state[0] feedback |
 
 Synthesis gives 63 cells (20 flip-flops, the state one-hot). The flow adds 5 clock buffers and
-27 repair buffers, 16 of them for the hold margin. `make flow` into build/flow gave the same
-figures to the last digit. On that layout with the derate set to 1, hold at the fast corner
+27 repair buffers, 16 of them for the hold margin. `make flow` into build/flow on three cores,
+and the script on two cores (67 s), gave the same figures to the last digit. On that layout with the derate set to 1, hold at the fast corner
 reads 0.1169 ns and setup at the slow corner 28.670 ns.
 
 Not run: the flow's `make lvs`, which fails as installed, and the kit's KLayout DRC deck on the
