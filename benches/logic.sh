@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# phase generator bench in icarus; run from the project root
+# phase generator and self-test benches in icarus; run from the project root
 set -euo pipefail
 
 root=$(pwd)
@@ -15,20 +15,32 @@ else
   trap 'rm -rf "$work"' EXIT
 fi
 
-iverilog -g2012 -o "$work/tb_rubis_phase.vvp" \
-  "$root/rtl/rubis_phase.sv" "$root/tests/logic/tb_rubis_phase.sv" \
-  || { echo "logic: compile failed" >&2; exit 3; }
+# bench name, then its sources
+run_bench() {
+  local name=$1
+  shift
+  iverilog -g2012 -o "$work/$name.vvp" "$@" "$root/tests/logic/$name.sv" \
+    || { echo "logic: $name: compile failed" >&2; exit 3; }
+  vvp -n "$work/$name.vvp" > "$work/$name.log" \
+    || { cat "$work/$name.log"; echo "logic: $name: simulation failed" >&2; exit 4; }
+  grep -E '^(FAIL|random run:|[0-9]+ passed)|: test_pass = ' "$work/$name.log" | sed "s/^/$name: /" || true
+}
 
-vvp -n "$work/tb_rubis_phase.vvp" > "$work/tb_rubis_phase.log" \
-  || { cat "$work/tb_rubis_phase.log"; echo "logic: simulation failed" >&2; exit 4; }
+run_bench tb_rubis_phase "$root/rtl/rubis_phase.sv"
+run_bench tb_rubis_selftest "$root/rtl/rubis_phase.sv" "$root/rtl/rubis_selftest.sv" "$root/rtl/rubis_logic.sv"
 
-grep -E '^(FAIL|random run:|[0-9]+ passed)' "$work/tb_rubis_phase.log" || true
-
-failures=$(grep -E '^failures = [0-9]+$' "$work/tb_rubis_phase.log" | tail -n 1 || true)
-unknowns=$(grep -E '^reset_unknowns = [0-9]+$' "$work/tb_rubis_phase.log" | tail -n 1 || true)
-if [ -z "$failures" ] || [ -z "$unknowns" ]; then
-  echo "logic: result lines missing" >&2
-  exit 5
-fi
-echo "$failures"
-echo "$unknowns"
+# each bench must print both result lines, or the sum is not a result
+failures=0
+unknowns=0
+for name in tb_rubis_phase tb_rubis_selftest; do
+  bench_failures=$(sed -n -E 's/^failures = ([0-9]+)$/\1/p' "$work/$name.log" | tail -n 1)
+  bench_unknowns=$(sed -n -E 's/^reset_unknowns = ([0-9]+)$/\1/p' "$work/$name.log" | tail -n 1)
+  if [ -z "$bench_failures" ] || [ -z "$bench_unknowns" ]; then
+    echo "logic: $name: result lines missing" >&2
+    exit 5
+  fi
+  failures=$((failures + bench_failures))
+  unknowns=$((unknowns + bench_unknowns))
+done
+echo "failures = $failures"
+echo "reset_unknowns = $unknowns"
