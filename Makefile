@@ -7,7 +7,7 @@ CELLS := rubis_store rubis_cascode rubis_ota rubis_vdn rubis_flag rubis_ls rubis
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells logic test signoff check cycles clean layout plot
+.PHONY: all setup cells logic test signoff check cycles clean layout plot selftest
 
 all: cells logic
 
@@ -32,6 +32,27 @@ logic: build/logic/rubis_phase.spice build/logic/rubis_phase_cosim.spice
 build/logic/rubis_phase.spice build/logic/rubis_phase_cosim.spice &: rtl/rubis_phase.sv benches/rubis_phase_bank.v \
     scripts/synth_phase.sh scripts/verilog_to_spice.py scripts/cosim_netlist.py
 	scripts/synth_phase.sh
+
+# the whole logic (self-test ahead of the phase generator), event-driven for the self-test
+# bench; the bench also needs the driver's compiled model
+all: selftest
+
+selftest: logic build/logic/rubis_logic_cosim.spice
+
+build/logic/rubis_logic.v build/logic/rubis_logic.vvp build/logic/rubis_logic_cosim.spice &: rtl/rubis_logic.sv rtl/rubis_selftest.sv \
+    rtl/rubis_phase.sv scripts/synth_logic.sh scripts/cosim_logic.py
+	scripts/synth_logic.sh
+
+# the self-test bench on the synthesised netlist, the kit's verilog models without delays;
+# run by hand, not by CI
+STDCELL_V := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/verilog
+.PHONY: selftest_gates
+selftest_gates: build/logic/rubis_logic.v
+	iverilog -g2012 -DGATE_LEVEL -o build/logic/tb_rubis_selftest_gates.vvp build/logic/rubis_logic.v \
+	  $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v tests/logic/tb_rubis_selftest.sv 2> build/logic/tb_rubis_selftest_gates.log
+	vvp -n build/logic/tb_rubis_selftest_gates.vvp | tee -a build/logic/tb_rubis_selftest_gates.log | grep -E '^(FAIL|failures|reset_unknowns)'
+	@grep -q '^failures = 0$$' build/logic/tb_rubis_selftest_gates.log
+	@grep -q '^reset_unknowns = 0$$' build/logic/tb_rubis_selftest_gates.log
 
 test: setup
 	python3 -m pytest -q tests

@@ -119,7 +119,9 @@ module tb_rubis_selftest;
     end
     if (user_owns) begin
       check(tl_lo_o === tl_lo && tl_hi_o === tl_hi, "test loads not passed through");
+`ifndef GATE_LEVEL
       check(dut.phase_store === store && dut.phase_stim === stim, "store or stim not passed through");
+`endif
       check(dac_fs === 1'b0, "full scale requested outside a test");
     end
   end
@@ -258,18 +260,19 @@ module tb_rubis_selftest;
     run_test(NO_FULL_SCALE, 1'b0, "low code stored");
     run_test(SWAPPED_LOADS, 1'b0, "test loads swapped");
 
-    // the stim state never reached, or lost inside the window: forced on the self-test's input
-    force dut.selftest.stimulating = 1'b0;
-    run_test(NORMAL, 1'b0, "stim state never reached");
-    release dut.selftest.stimulating;
+    // s2's drive, which the self-test reads back, forced low throughout or for two cycles
+    // inside the first check window
+    force dut.p_out = 1'b0;
+    run_test(NORMAL, 1'b0, "s2 drive held low");
+    release dut.p_out;
     fork
-      run_test(NORMAL, 1'b0, "stim state lost in the window");
+      run_test(NORMAL, 1'b0, "s2 drive lost in the window");
       begin
         @(posedge p_out);
         wait_cycles(30);
-        #10 force dut.selftest.stimulating = 1'b0;
+        #10 force dut.p_out = 1'b0;
         wait_cycles(2);
-        #10 release dut.selftest.stimulating;
+        #10 release dut.p_out;
       end
     join
 
