@@ -36,7 +36,14 @@ module rubis_selftest #(
     FINISH
   } state_t;
 
-  localparam int COUNT_BITS = 6;
+  // counter wide enough for the longest step
+  function automatic int larger(input int a, input int b);
+    return a > b ? a : b;
+  endfunction
+
+  localparam int LONGEST = larger(larger(larger(REQUEST_CYCLES, STORE_CYCLES), larger(HOLD_CYCLES, START_CYCLES)),
+                                  larger(larger(BLANK_CYCLES, CHECK_CYCLES), END_CYCLES));
+  localparam int COUNT_BITS = $clog2(LONGEST + 1);
 
   // reset asserts at once and releases on the clock
   logic [1:0] reset_sync;
