@@ -39,7 +39,7 @@ all: selftest
 
 selftest: logic build/logic/rubis_logic_cosim.spice
 
-build/logic/rubis_logic.v build/logic/rubis_logic.vvp build/logic/rubis_logic_cosim.spice &: rtl/rubis_logic.sv rtl/rubis_selftest.sv \
+build/logic/rubis_logic.v build/logic/rubis_logic.vvp build/logic/rubis_logic_cosim.spice build/logic/rubis_logic.spice &: rtl/rubis_logic.sv rtl/rubis_selftest.sv \
     rtl/rubis_phase.sv scripts/synth_logic.sh scripts/cosim_logic.py
 	scripts/synth_logic.sh
 

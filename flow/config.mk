@@ -3,7 +3,7 @@ FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
 # the logic's top and its sources; every file under rtl/ is read, the top picks the modules
-export DESIGN_NAME = rubis_phase
+export DESIGN_NAME = rubis_logic
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 
 export DESIGN_NICKNAME = rubis_logic

@@ -1,4 +1,16 @@
-* rubis: one cathodic channel, top level
+* rubis: one cathodic channel, top level, and rubis_top: the channel with its production
+* self-test ahead of the phase generator (rtl/rubis_logic.sv). The logic's subcircuit
+* (rubis_phase or rubis_logic) comes from the deck: kit transistors
+* (build/logic/rubis_*.spice) or event-driven (build/logic/rubis_*_cosim.spice)
+
+.subckt rubis_top vdd vdd_lv vss out dac ibias clk rst_n store stim tl_lo tl_hi test_start
++ flag dac_fs test_done test_pass
+xlogic clk rst_n store stim tl_lo tl_hi test_start flag p_smp_lv p_bp_lv p_dac_lv p_out_lv
++ p_park_lv tl_lo_o tl_hi_o dac_fs test_done test_pass vdd_lv vss rubis_logic
+xcore vdd vdd_lv vss out dac ibias tl_lo_o tl_hi_o flag p_smp_lv p_bp_lv p_dac_lv p_out_lv
++ p_park_lv rubis_core
+.ends rubis_top
+
 
 .subckt rubis vdd vdd_lv vss out dac ibias clk rst_n store stim tl_lo tl_hi flag
 xphase clk rst_n store stim p_smp_lv p_bp_lv p_dac_lv p_out_lv p_park_lv vdd_lv vss rubis_phase

@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-NAME = "rubis_logic_cosim"
+NAME = "rubis_logic"
 
 
 def ports(netlist):

@@ -53,3 +53,7 @@ iverilog -g2012 -s rubis_logic -o "$out/rubis_logic.vvp" "$out/rubis_logic.v" \
 
 python3 "$root/scripts/cosim_logic.py" "$out/rubis_logic.v" "$out/rubis_logic_cosim.spice"
 
+
+# the same netlist as kit transistors, for the top level's rubis_logic
+python3 "$root/scripts/verilog_to_spice.py" "$out/rubis_logic.v" \
+  "$cells/spice/sg13g2_stdcell.spice" "$out/rubis_logic.spice"

@@ -1,0 +1,98 @@
+production self-test of the driver as transistors: rubis_top, the extracted core, the level shifters and the test load as transistors, the whole logic event-driven
+
+.include $ROOT/netlist/rubis.spice
+.include $ROOT/build/logic/rubis_logic_cosim.spice
+.include $ROOT/build/logic/sg13g2_stdcell.spice
+.include $ROOT/benches/sources.inc
+
+* 1 fF on every node for wiring, as in the other whole-driver benches
+.option cshunt=1e-15
+
+* supplies, ramped so that the operating point is the unpowered one
+vdd vdd 0 pwl(0 0 100n {vdd})
+vlv vdd_lv 0 pwl(0 0 100n {vdd_lv})
+
+* shared dac: 31 uA as another channel's code, 500 uA while the self-test asks for full
+* scale; the bench's code switch, not part of the IP
+iref ref 0 pwl(0 0 100n 0 200n 31u)
+bfs ref 0 i = 469u / (1 + exp(-(v(dac_fs) - 0.5 * v(vdd_lv)) / 0.02))
+xdac ref dac vdd bench_dac
+
+* bias: 1 uA from a PMOS mirror
+xbias ibias vdd bench_bias
+
+* electrode: only the test loads and 20 pF of wiring
+cout out 0 20p
+
+* 20 MHz clock through a kit inverter, running through the whole test
+vclk clk_in 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n)
+xclk clk clk_in vdd_lv 0 sg13g2_inv_1
+
+* reset, then one test_start; the user's own controls stay low
+vrst rst_n_in 0 pwl(0 0 188n 0 189n {vdd_lv})
+vstart start_in 0 pwl(0 0 1.03u 0 1.031u {vdd_lv} 1.33u {vdd_lv} 1.331u 0)
+xrst rst_n rst_n_in vdd_lv 0 sg13g2_buf_1
+xstart test_start start_in vdd_lv 0 sg13g2_buf_1
+vlow low 0 0
+
+xdut vdd vdd_lv 0 out dac ibias clk rst_n low low low low test_start flag dac_fs test_done
++ test_pass rubis_top
+
+.control
+save v(out) v(flag) v(xdut.p_dac_lv) v(xdut.p_out_lv) v(xdut.tl_lo_o) v(xdut.tl_hi_o) v(dac_fs) v(test_done) v(test_pass) v(vdd_lv)
+tran 50n 9u
+
+* each pulse is read 1.5 us after s2 closes, inside the window where the logic compares the flag
+meas tran v_logic find v(vdd_lv) at=8.9u
+meas tran t_lo when v(xdut.p_out_lv)=0.6 rise=1
+meas tran t_hi when v(xdut.p_out_lv)=0.6 rise=2
+meas tran t_done when v(test_done)=0.6 rise=1
+let t_lo_read = t_lo + 1.5u
+let t_hi_read = t_hi + 1.5u
+meas tran out_lo_v find v(out) at=$&t_lo_read
+meas tran out_hi_v find v(out) at=$&t_hi_read
+meas tran flag_lo_v find v(flag) at=$&t_lo_read
+meas tran tl_lo_v find v(xdut.tl_lo_o) at=$&t_lo_read
+meas tran tl_hi_v find v(xdut.tl_hi_o) at=$&t_hi_read
+meas tran flag_hi_v find v(flag) at=$&t_hi_read
+meas tran done_v find v(test_done) at=8.9u
+meas tran pass_v find v(test_pass) at=8.9u
+
+* logic levels as 0 or 1
+let half = v_logic / 2
+let flag_lo = 0
+let flag_hi = 0
+let low_load = 0
+let high_load = 0
+let done_bit = 0
+let pass_bit = 0
+if flag_lo_v > half
+  let flag_lo = 1
+end
+if flag_hi_v > half
+  let flag_hi = 1
+end
+if tl_lo_v > half
+  let low_load = 1
+end
+if tl_hi_v > half
+  let high_load = 1
+end
+if done_v > half
+  let done_bit = 1
+end
+if pass_v > half
+  let pass_bit = 1
+end
+let t_done_us = t_done * 1e6
+echo "out_lo_v = $&out_lo_v"
+echo "out_hi_v = $&out_hi_v"
+echo "flag_lo = $&flag_lo"
+echo "flag_hi = $&flag_hi"
+echo "low_load = $&low_load"
+echo "high_load = $&high_load"
+echo "t_done_us = $&t_done_us"
+echo "test_done = $&done_bit"
+echo "test_pass = $&pass_bit"
+.endc
+.end

@@ -464,3 +464,24 @@ of their margin:
 - ron_s2: 73.1 to 76.5 ohm at ss_hot. Cause: the resistance of the drawn output path,
   extracted with the cascode (parasitics "rc"); the cascode's own configuration reads the
   same 76.5 ohm.
+
+## Fast-corner parasitics of the routed logic at 0.80 of nominal
+
+- Symptom: the flow's final timing check read the fast corner's extracted parasitics at
+  0.80 of nominal where 0.89 was meant.
+- Cause: OpenROAD's adjust_rc scales the values that extraction found, not the last
+  adjusted ones; the check first scaled by 1.11 for the slow corner, then by 0.89/1.11.
+- Fix: flow/check.tcl gives each corner its own factor against nominal (doc/flow.md).
+
+## Flag input unconstrained in the flow
+
+- Symptom: check_setup reported the logic's flag input as having no input delay.
+- Cause: the port had only a set_max_delay, which names no clock.
+- Fix: a zero input delay on flag gives it its clock; the bound stays (flow/constraint.sdc).
+
+## A comparison in an ngspice control block wrote a file
+
+- Symptom: the self-test bench first read a logic level of 0.6 where 0 or 1 was meant, and
+  left a file named after the right-hand operand in the run folder.
+- Cause: in `.control`, `let a = b > c / 2` takes `>` as output redirection.
+- Fix: levels are turned into bits with `if` blocks (benches/selftest.sp, selftest_tr.sp).

@@ -55,9 +55,8 @@ core has a tree of its own.
 The synchronisers of store and stim are timed as synchronous paths, which is the tighter case
 for hold.
 
-The rows for flag, tl_* and the status outputs apply once rubis_logic is the top. They have been
-run only on a stand-in top with those ports around rubis_phase, where the script met every
-row, and not on rubis_logic itself.
+The top is rubis_logic, the self-test sequencer ahead of the phase generator, so every row of
+the table applies.
 
 ## Final check
 
@@ -76,21 +75,20 @@ must equal its metric) and the count on the final layout.
 
 ## Results
 
-Run `signoff sim signoff/rubis.toml flow --corner tt --out build/w_flow/sim` at commit b9178af,
-rubis_phase as top, on three cores. The figures are from the routed and extracted layout.
+Run `signoff sim signoff/rubis.toml flow --corner tt --out build/w_flow` with rubis_logic as
+top, on three cores (2.4 minutes). The figures are from the routed and extracted layout.
 
 | figure | value | binding path |
 |---|---|---|
 | route_violations | 0 | |
-| setup_slow_ns | 28.616 | p_park register to its output port (20 ns budget) |
-| hold_slow_ns | 0.2015 | store into its synchroniser |
-| setup_fast_ns | 29.280 | p_park register to its output port |
-| hold_fast_ns | 0.1069 | state[0] feedback |
+| setup_slow_ns | 9.150 | tl_lo to tl_lo_o, the self-test's pass-through of the user's test-load request (20 ns in, 20 ns out) |
+| hold_slow_ns | 0.189 | rst_n into the self-test's reset synchroniser |
+| setup_fast_ns | 9.506 | the same pass-through |
+| hold_fast_ns | 0.096 | a state register of the phase generator feeding another |
 
-Synthesis gives 63 cells (20 flip-flops, the state one-hot). The flow adds 5 clock buffers and
-27 repair buffers, 16 of them for the hold margin. `make flow` into build/flow on three cores,
-and the script on two cores (67 s), gave the same figures to the last digit. On that layout with the derate set to 1, hold at the fast corner
-reads 0.1169 ns and setup at the slow corner 28.670 ns.
+An earlier run with rubis_phase alone as top (63 cells, 20 flip-flops) gave 28.616, 0.2015,
+29.280 and 0.1069 ns with no violation, the same to the last digit from `make flow` on three
+cores and from the script on two.
 
 Not run: the flow's `make lvs`, which fails as installed, and the kit's KLayout DRC deck on the
 final GDS. The routing check is the detailed router's own rule engine.
