@@ -7,9 +7,9 @@ CELLS := rubis_store rubis_cascode rubis_ota rubis_vdn rubis_flag rubis_ls rubis
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup cells logic test signoff check cycles clean layout plot
+.PHONY: all setup cells logic test signoff check cycles clean layout plot model
 
-all: cells logic
+all: cells logic model
 
 setup: build/.setup
 
@@ -66,6 +66,20 @@ plot: doc/layout.png
 
 doc/layout.png: scripts/plot_layout.py $(LAYOUT_CELLS:%=build/layout/%.gds)
 	python3 scripts/plot_layout.py $@ $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+# the Verilog-A model of one channel, compiled for ngspice; the .osdi is never committed
+model: build/model/rubis.osdi
+
+build/model/rubis.osdi: model/rubis.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# the model's fit at the four corners, recorded in doc/model.md and doc/model_tt.png; not run
+# by CI (signoff run runs the same bench and judges it)
+.PHONY: model-doc
+model-doc: setup all
+	signoff sim signoff/rubis.toml model -j 4 --out build/model/fit
+	python3 scripts/model_doc.py build/model/fit/spec/model doc/model.md doc/model_tt.png
 
 clean:
 	rm -rf build

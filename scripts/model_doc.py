@@ -1,0 +1,187 @@
+"""Write doc/model.md and doc/model_tt.png from the model bench's runs at the four corners.
+
+    python3 scripts/model_doc.py build/model/fit/spec/model doc/model.md doc/model_tt.png
+
+The folder holds one folder a corner, as `signoff sim signoff/rubis.toml model` leaves them
+(make model-doc), each with model_fit.json and the runs' tables.
+"""
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rubis_meas import model  # noqa: E402
+from rubis_meas.measure import read_table  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+
+# parameter, unit, format, what it is
+PARAMETERS = [
+    ("g_dac_us", "uS", "{:.1f}", "slope of the dac line in storage"),
+    ("v_dac_v", "V", "{:.4f}", "V(dac) where that slope meets zero current"),
+    ("tau_ns", "ns", "{:.1f}", "time constant of the held current in storage"),
+    ("e_copy_pct", "%", "{:.3f}", "relative copy error at 1.5 V"),
+    ("i_off_na", "nA", "{:.1f}", "copy offset"),
+    ("rout_mohm", "MOhm", "{:.1f}", "output resistance"),
+    ("vk0_mv", "mV", "{:.1f}", "knee voltage at zero current"),
+    ("rk_ohm", "ohm", "{:.1f}", "knee voltage's growth with the current"),
+    ("nk0", "", "{:.3f}", "knee sharpness at zero current"),
+    ("nk1", "", "{:.3f}", "knee sharpness's growth toward 500 uA"),
+    ("loss_flag_pct", "%", "{:.3f}", "knee loss where the flag is half way, 500 uA"),
+    ("p_flag", "", "{:.3f}", "that loss's growth toward low currents"),
+]
+
+FIGURES = [
+    ("err_fs_pct", "%", "{:.3f}", "model against transistors, 0.3 V to vdd, worst code (the row model, at most 2 %)"),
+    ("err_500_pct", "%", "{:.3f}", "the same, 500 uA, share of 500 uA"),
+    ("err_31_pct", "%", "{:.4f}", "the same, 31 uA, share of 500 uA"),
+    ("err_at_v", "V", "{:.3f}", "output voltage of the worst difference"),
+    ("knee_err_pct", "%", "{:.2f}", "compiled model against the fit run's settled knee levels, 0 to 0.5 V, share of 500 uA"),
+    ("flag_500_v", "V", "{:.3f}", "flag rises, transistors, 500 uA (between two 10 mV levels)"),
+    ("flag_500_model_v", "V", "{:.3f}", "flag rises, model, 500 uA"),
+    ("flag_31_v", "V", "{:.3f}", "flag rises, transistors, 31 uA"),
+    ("flag_31_model_v", "V", "{:.3f}", "flag rises, model, 31 uA"),
+]
+
+
+def table(rows, records, corners):
+    lines = ["| figure | unit | " + " | ".join(corners) + " | |", "|---|---|" + "---|" * len(corners) + "---|"]
+    for name, unit, form, about in rows:
+        values = " | ".join(form.format(records[corner]["figures"][name]) for corner in corners)
+        lines.append(f"| {name} | {unit} | {values} | {about} |")
+    return "\n".join(lines)
+
+
+def plot(folder, path, vdd):
+    runs = {name: read_table(folder / f"{name}.dat") for name in ("fit_tr", "fit_va", "cmp_tr", "cmp_va")}
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.6))
+    for column, (code, label) in enumerate((("fs", "500 uA"), ("low", "31 uA"))):
+        top, bottom = axes[0][column], axes[1][column]
+        for name, style, who in (("cmp_tr", "-", "transistors"), ("cmp_va", "--", "model")):
+            run = runs[name]
+            part = model.sweep_window(run, vdd)
+            top.plot(run["v_out"][part], 1e6 * run[f"i_{code}"][part], style, lw=1.2, label=f"{who}, sweep")
+        for name, marker, who in (("fit_tr", "o", "transistors"), ("fit_va", "x", "model")):
+            points = model.level_values(runs[name], code)
+            top.plot([v for v, _, _ in points], [1e6 * i for _, i, _ in points], marker, ms=4, mfc="none",
+                     label=f"{who}, knee levels")
+        top.set_title(f"{label}, tt: the knee")
+        top.set_xlim(0, 0.6)
+        top.set_xlabel("V(out) (V)")
+        top.set_ylabel("I(out) (uA)")
+        top.grid(alpha=0.3)
+        part = model.sweep_window(runs["cmp_tr"], vdd)
+        time = runs["cmp_tr"]["time"][part]
+        ours = np.interp(time, runs["cmp_va"]["time"], runs["cmp_va"][f"i_{code}"])
+        error = 100 * (ours - runs["cmp_tr"][f"i_{code}"][part]) / model.FULL_SCALE
+        bottom.plot(runs["cmp_tr"]["v_out"][part], error, lw=1.2)
+        bottom.set_title(f"{label}, tt: 0.3 V to vdd")
+        bottom.axhline(0, color="k", lw=0.5)
+        bottom.set_xlabel("V(out) (V)")
+        bottom.set_ylabel("model - transistors (% of 500 uA)")
+        bottom.grid(alpha=0.3)
+    axes[0][0].legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def main(folder, markdown, picture):
+    folder = Path(folder)
+    records = {corner: json.loads((folder / corner / "model_fit.json").read_text()) for corner in CORNERS}
+    commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
+    plot(folder / "tt", picture, records["tt"]["vdd"])
+    text = f"""# Verilog-A model of one channel
+
+Generated by `scripts/model_doc.py` from the output of the model bench at the four corners
+(`make model-doc`, which runs `signoff sim signoff/rubis.toml model`), at commit {commit}:
+edit the script, not this file. `signoff run` runs the same bench and judges the row
+`model` (err_fs_pct at most 2 %) and the project's row `model_rout` (rout_mohm at least 80).
+
+## The model
+
+`model/rubis.va`, module `rubis_model(out, dac, flag, smp, stim, vdd, vss)`, continuous-time
+for OpenVAF (`make model` compiles it to `build/model/rubis.osdi`; the bench compiles its own
+copy of the committed source). Its defaults are the fit at tt below.
+
+- `smp` (the phase generator's p_dac, threshold vlogic/2): while high, `dac` takes
+  I = g_dac v_soft ln(1 + exp((V(dac) - v_dac)/v_soft)), M1 diode-connected through the
+  cascode, and the held current follows that current with the time constant tau; while
+  low, `dac` is open (1 pS) and the held current stays (less `droop`, 0 by default).
+- `stim` (p_out): while high, `out` sinks I = i_c (1 + (V - v0)/(rout i_c)) kn(V), with
+  i_c = I_hold (1 + e_copy) + i_off, v0 = 1.5 V, and the knee
+  kn = u / (1 + u^n)^(1/n), u = V(out)/(vk0 + rk i_c), n = nk0 + nk1 i_c/500 uA;
+  while low, `out` is open (1 pS).
+- `flag`: vlogic through 1 kohm times a logistic in the log of the knee's loss 1 - kn
+  against loss_flag (500 uA / i_c)^p_flag, so that it rises where the transistors' does.
+
+## Which runs fit, which compare
+
+Every run simulates one `rubis_core` (`netlist/rubis.spice`: store cell, cascode and OTA as
+extracted, the other blocks as schematics) per code, with the phase pins driven through kit
+buffers in the order of the phase generator, a PMOS DAC mirror and a 1 uA PMOS bias, as the
+other benches. The model runs use the same decks with the compiled model in place of the core.
+
+| run | deck | used for |
+|---|---|---|
+| fit_tr | `benches/model_fit.sp` | the fit: each code stored for 2 us after the other code (the storage points at the end, which give g_dac and v_dac; the 1 % settling of the code step, which gives tau), out at 1.5 V for 5 us (e_copy and i_off from both codes), then a staircase of 26 levels from 0.5 V to 0 V, 2.5 us each (the knee from the settled levels; the flag voltage between the last low and the first high level) |
+| rout_tr | `benches/model_rout.sp` | the fit: 500 uA, out 1.4, 1.6, 1.4 V at reltol 1e-6 (rout) |
+| cmp_tr, cmp_va | `benches/model_cmp.sp` | the comparison: each code stored for 2 us, out from vdd down to 0.7 V at 50 mV/us and on to 0.25 V at 10 mV/us; err_fs_pct is the largest difference over every point from 0.3 V to vdd, as a share of 500 uA |
+| fit_va | `benches/model_fit.sp` | a check: the compiled model against the fit run's own levels (knee_err_pct) and flag |
+
+The comparison reads none of the fit's points: it is another run, a continuous sweep over
+the whole range, where the fit saw one voltage (1.5 V), one step (1.4 to 1.6 V) and the knee's
+levels below 0.5 V. Near 0.3 V the transistors lag a moving output: the regulation loop
+loses current while vc climbs toward its swing. In trial runs while the bench was built, a
+sweep at 50 mV/us all the way down lost 0.5 to 0.9 % more at 0.3 V than a settled level, and
+10 mV/us about 0.2 % at ss_hot; the model has no such lag, and it is most of err_fs_pct at
+every corner (err_at_v).
+
+## Fitted parameters
+
+{table(PARAMETERS, records, CORNERS)}
+
+## Figures
+
+{table(FIGURES, records, CORNERS)}
+
+![model against transistors at tt](model_tt.png)
+
+`model_tt.png`, at tt, both codes. Above, I(out) against V(out) near the knee: lines, the
+comparison sweep (from 0.3 V); circles and crosses, the fit run's levels (transistors, model).
+Below, the model's error along the whole comparison sweep, 0.3 V to vdd; the step at 0.7 V is
+where the sweep slows from 50 to 10 mV/us, and the rise toward 0.3 V the transistors' lag.
+
+## Limits of the model
+
+- The knee is fitted on settled levels, with one family of shapes: a resistor below the
+  knee rounding into the flat top. The transistors' corner is sharper at 500 uA, and their
+  curve below it rounder at 31 uA (M1's triode), so the model misses by up to knee_err_pct
+  of full scale there, all below 0.3 V. Levels still settling at the corner (by more than
+  0.02 % over 0.5 us) are left out of the fit.
+- The flag is placed by the fit where the transistors' flag rises at each code, to the 10 mV
+  of the staircase; the model flag at other currents follows the power law in the loss.
+- Storage is first order: the transistors' 500 uA step rings (V(dac) overshoots by 0.4 V
+  for about 100 ns), which the model does not; tau gives the same 1 % settling time.
+- Droop is a relative rate (`droop`, 1/s), 0 by default. The droop bench measures 0.006 %/ms
+  at tt and up to 1.4 %/ms at 31 uA and ff_hot (0.12 %/ms at 500 uA): a leakage current, not
+  a share, so one rate fits one code.
+- No supply current: `vdd` carries 1 pS only (the power bench gives 61 uW at tt).
+- No mismatch: one fit a corner, on the typical devices of that corner.
+"""
+    Path(markdown).write_text(text)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit(__doc__)
+    main(*sys.argv[1:])
