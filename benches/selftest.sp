@@ -45,13 +45,13 @@ pre_osdi $ROOT/build/model/rubis.osdi
 save v(out) v(flag) v(p_dac) v(p_out) v(tl_lo_o) v(tl_hi_o) v(dac_fs) v(test_done) v(test_pass) v(vdd_lv) i(vdd)
 tran 10n 10u
 
-* each pulse is read 1.5 us after s2 closes, inside the window where the logic compares the flag
+* each pulse is read 1.75 us after s2 closes, inside the window where the logic compares the flag
 meas tran v_logic find v(vdd_lv) at=9.9u
 meas tran t_lo when v(p_out)=0.6 rise=1
 meas tran t_hi when v(p_out)=0.6 rise=2
 meas tran t_done when v(test_done)=0.6 rise=1
-let t_lo_read = t_lo + 1.5u
-let t_hi_read = t_hi + 1.5u
+let t_lo_read = t_lo + 1.75u
+let t_hi_read = t_hi + 1.75u
 meas tran out_lo_v find v(out) at=$&t_lo_read
 meas tran out_hi_v find v(out) at=$&t_hi_read
 meas tran flag_lo_v find v(flag) at=$&t_lo_read

@@ -5,7 +5,10 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only th
 specification and the plan and worked concrete cases through it by hand. A second
 review of the plan added cases C1 to C4. Each finding below names the failing case,
 its severity, the fix taken (or the reason for none) and the bench or run that covers
-it. "Runs" says whether that bench exists and runs in CI today.
+it. "Runs" says whether that bench exists and runs in CI today. Rows L are cases found in
+the project's own runs; rows R9 and after, and T1 to T8, come from reviews of changes of
+the plan (the T-switch; the self-test in the top level with a longer blanking of the flag),
+each by a reviewer who had only the specification and the changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -291,3 +294,79 @@ it. "Runs" says whether that bench exists and runs in CI today.
        transistors is not run.
      - logic bench (RTL); bench phases (one channel, transistors)
      - partly
+   * - T1
+     - Review of the self-test change (1.5 us blanking, 0.5 us window): at ff_hot a full-
+       scale pulse into 12 kohm and 20 pF raised the flag 1.07 us after S2 closed, so a
+       1.5 us blanking before the 12 kohm check leaves about 0.3 us once the synchroniser
+       is counted; a trip at vdd - 0.75 V, a 20 % slower OTA or 30 pF more on the pad use
+       it up.
+     - high
+     - The second half blanks 2 us before its check (40 cycles), the first half keeps 1.5
+       us, so the test takes 155 cycles. A flag-delay row at 50 pF and at ss with 3.6 V
+       was not added.
+     - bench selftest_tr (every corner, extracted core, test_pass 1); logic bench case of
+       a flag rising 1.2 us into the high load, which must pass
+     - yes
+   * - T2
+     - Review: a channel that never reaches STIM (a short store, a lost stim) leaves the
+       flag low, and a test that judges only the samples taken while S2 is closed would
+       pass it.
+     - high
+     - None needed in the sequencer as built: it fails the test when S2's drive does not
+       rise within 8 cycles of stim, or falls inside the blanking or window.
+     - logic bench cases with S2's drive held low and lost inside the window, which must
+       fail
+     - yes
+   * - T3
+     - Review: the test holds dac_fs for 7.75 us and stores twice; under the port rule
+       (R7) another channel may close its Sdac three edges after the test's first store,
+       and then both share the full-scale line (about 250 uA each).
+     - high
+     - A rule for the array's controller, stated in the README and the datasheet: no
+       channel closes its Sdac while any channel's dac_fs is high. No grant input was
+       added.
+     - none: no two-channel self-test bench
+     - no
+   * - T4
+     - Review: test_done rising with the user's stim or store high could hand the user a
+       full-scale stimulation.
+     - high
+     - None needed: the sequencer ends its own pulse and fails the test if S2 is still
+       closed at the end of the finish step, and the phase generator starts a stimulation
+       only on a rising stim seen in HOLD, after a new storage.
+     - logic bench (user toggling during a test; stim held high through storage)
+     - yes
+   * - T5
+     - Review: a user who samples the flag once, 1.5 us into a pulse, misses a loss of
+       compliance that begins later (an open electrode at 31 uA rises in about 3 us; 2
+       kohm with 22 nF at 500 uA loses compliance after about 75 us).
+     - medium
+     - The datasheet states that the flag is valid from 1.5 us after S2 closes until it
+       opens, and that a user latches it over the pulse.
+     - compliance bench (the flag tracks a slow sweep at both codes, every corner)
+     - yes
+   * - T6
+     - Review: the self-test works only with the output unloaded; an electrode of under
+       about 15 kohm beside the 12 kohm load keeps the output above the knee and fails a
+       good part, and a live test puts two full-scale pulses into tissue.
+     - medium
+     - Stated in the README and the datasheet: the test is for production, output
+       unloaded.
+     - none
+     - no
+   * - T7
+     - Review: the 12 kohm check passes any held current above about 225 uA at 3.0 V, so
+       it is no copy-error test.
+     - low
+     - None: the specification defines the test; the datasheet states its bounds.
+     - none
+     - no
+   * - T8
+     - Review: reset during a test, glitches of the pass-through when test_done rises,
+       metastability of the flag's synchroniser.
+     - low
+     - None needed: one rst_n resets the sequencer and the phase generator and clears
+       every output; the phase generator samples store and stim a clock later; a flag
+       edge inside the window fails the every-edge comparison.
+     - logic bench (reset during storage and stimulation; reset_unknowns)
+     - yes

@@ -3,8 +3,9 @@ module rubis_selftest #(
   parameter int STORE_CYCLES   = 10,  // 500 ns of storage
   parameter int HOLD_CYCLES    = 8,   // store seen low, sampling sequence done, stim armed
   parameter int START_CYCLES   = 8,   // stim to the stim state, at most (3 expected)
-  parameter int BLANK_CYCLES   = 20,  // 1 us before the flag means something
-  parameter int CHECK_CYCLES   = 20,  // flag compared on every edge of this window
+  parameter int BLANK_CYCLES   = 30,  // 1.5 us, the flag's blanking in stim
+  parameter int BLANK_HI_CYCLES = 40, // 2 us into 12 kohm: the flag rose 1.07 us after s2 closed at ff_hot
+  parameter int CHECK_CYCLES   = 10,  // flag compared on every edge of this window
   parameter int END_CYCLES     = 8    // stim low to idle (3 expected), load switched after it
 ) (
   input  logic clk,
@@ -42,7 +43,7 @@ module rubis_selftest #(
   endfunction
 
   localparam int LONGEST = larger(larger(larger(REQUEST_CYCLES, STORE_CYCLES), larger(HOLD_CYCLES, START_CYCLES)),
-                                  larger(larger(BLANK_CYCLES, CHECK_CYCLES), END_CYCLES));
+                                  larger(larger(larger(BLANK_CYCLES, BLANK_HI_CYCLES), CHECK_CYCLES), END_CYCLES));
   localparam int COUNT_BITS = $clog2(LONGEST + 1);
 
   // reset asserts at once and releases on the clock
@@ -119,7 +120,7 @@ module rubis_selftest #(
           state_next = FINISH;
           count_next = '0;
           pass_next  = 1'b0;
-        end else if (count == last(BLANK_CYCLES)) begin
+        end else if (count == last(high_half ? BLANK_HI_CYCLES : BLANK_CYCLES)) begin
           state_next = CHECK;
           count_next = '0;
         end

@@ -16,7 +16,8 @@ module tb_rubis_selftest;
     STUCK_LOW,
     STUCK_HIGH,
     OUTSIDE_ONLY,   // flag high outside stim only
-    LATE_LOW,       // low load: flag rises 1.5 us into stim
+    LATE_LOW,       // low load: flag rises 1.7 us into stim
+    SLOW_HIGH,      // high load: flag rises 1.2 us into stim, as vc's slew gives at ff_hot
     NO_FULL_SCALE,  // the driver stores the low code whatever dac_fs says
     SWAPPED_LOADS   // tl_lo enables 12 kohm and tl_hi 3 kohm
   } driver_mode_t;
@@ -85,8 +86,11 @@ module tb_rubis_selftest;
     glitch <= 1'b1;
     glitch <= #100 1'b0;
   end
-  always @(posedge p_out) if (mode == LATE_LOW && tl_lo_o) late <= #1500 1'b1;
+  always @(posedge p_out) if (mode == LATE_LOW && tl_lo_o) late <= #1700 1'b1;
   always @(negedge p_out) late <= 1'b0;
+  logic slow = 1'b0;
+  always @(posedge p_out) if (mode == SLOW_HIGH) slow <= #1200 1'b1;
+  always @(negedge p_out) slow <= 1'b0;
 
   always_comb
     case (mode)
@@ -95,6 +99,7 @@ module tb_rubis_selftest;
       STUCK_HIGH:   flag = 1'b1;
       OUTSIDE_ONLY: flag = !p_out;
       LATE_LOW:     flag = knee_flag || late;
+      SLOW_HIGH:    flag = knee_flag && slow;
       default:      flag = knee_flag;
     endcase
 
@@ -186,7 +191,7 @@ module tb_rubis_selftest;
     check(test_done === 1'b1, $sformatf("%s: test_done after %0d cycles", name, cycles));
     check(test_pass === expect_pass, $sformatf("%s: test_pass %b, %b expected", name, test_pass, expect_pass));
     check(stores == 2, $sformatf("%s: %0d stores, 2 expected", name, stores));
-    check(cycles <= 150, $sformatf("%s: %0d cycles, 150 at most", name, cycles));
+    check(cycles <= 160, $sformatf("%s: %0d cycles, 160 at most", name, cycles));
     if (expect_pass) begin
       check(pulses == 2 && pulse_lo == 1 && pulse_hi == 1,
             $sformatf("%s: %0d pulses (%0d low load, %0d high), one of each expected", name, pulses, pulse_lo, pulse_hi));
@@ -257,6 +262,7 @@ module tb_rubis_selftest;
     run_test(STUCK_HIGH, 1'b0, "flag stuck high");
     run_test(OUTSIDE_ONLY, 1'b0, "flag high outside stim only");
     run_test(LATE_LOW, 1'b0, "flag rising late into the low load");
+    run_test(SLOW_HIGH, 1'b1, "flag rising 1.2 us into the high load");
     run_test(NO_FULL_SCALE, 1'b0, "low code stored");
     run_test(SWAPPED_LOADS, 1'b0, "test loads swapped");
 

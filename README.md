@@ -23,7 +23,8 @@ OTA output, the cascode gate, doubles as the compliance monitor.
                         g -- Cmem -- b --Sbp-- vss
        OTA: in+ = vdn, in- = d, out = vc
        vc --> skewed inverter (trip 1.1 to 1.2 V below vdd) --> flag
-       clk rst_n store stim --> phase logic (1.2 V stdcells) --> 7 level shifters --> switches
+       clk rst_n store stim tl_lo tl_hi test_start --> self-test --> phase logic (1.2 V stdcells)
+                                                   --> 7 level shifters --> switches, test loads
 ```
 
 ## Results
@@ -131,7 +132,17 @@ domain; `store` and `stim` pass through two-flop synchronisers.
   with 1.6 ms, schematic), or about 1.35 ms with the 0.37 % noise estimate of
   `doc/noise.md` added; the droop is about 1.4 % a millisecond there and far less at the
   other corners.
-- `flag` is meaningful in STIM only, after 1 us of blanking.
+- `flag` is meaningful in STIM only, after 1.5 us of blanking. At ff_hot a full-scale
+  pulse into 12 kohm with 20 pF raises it 1.07 us after S2 closes, because vc slews about
+  2.4 V/us up to the trip once the output has fallen (selftest_tr bench).
+- A rising `test_start` runs the production self-test (7.75 us, 155 clocks): it asks
+  the shared DAC for full scale (`dac_fs`), stores, stimulates into the 3 kohm test load
+  (the flag must stay low), stores again and stimulates into the 12 kohm load (the flag
+  must rise), then raises `test_done` with the result on `test_pass` (doc/selftest.md).
+  The test is for production, with the output unloaded: an electrode of under about
+  15 kohm beside the 12 kohm load keeps the output above the knee and fails a good part.
+  It holds `dac_fs` high for the whole test, and no other channel may close its Sdac on
+  the shared line while any channel's `dac_fs` is high.
 - The clock may stop in any steady state.
 
 ## Set-up and use
@@ -159,6 +170,9 @@ clone. Runs that CI does not make, recorded in `doc/`:
 | `make noise` | noise estimate at 31 uA from .noise, four corners | `doc/noise.md` |
 | `make crossings` | block benches, testload and power at the crossings of supply, temperature and passives | `doc/crossings.md` |
 | `make plot` | picture of the drawn cells | `doc/layout.png` |
+| `make model-doc` | the model's fit at the four corners, and its plot | `doc/model.md`, `doc/model_tt.png` |
+| `make flow-picture` | the logic routed by the stock flow, and its picture | `doc/flow.md`, `doc/flow.png` |
+| `make selftest_gates` | the self-test bench on the synthesised gate netlist | `doc/selftest.md` |
 
 ## Layout of the repository
 
@@ -166,8 +180,10 @@ clone. Runs that CI does not make, recorded in `doc/`:
 |---|---|
 | `cells/` | xschem leaf cells, one block a file |
 | `layout/` | Magic Tcl scripts of the drawn cells (OTA, cascode, store cell) |
-| `netlist/rubis.spice` | hand-written top level: `rubis`, and `rubis_core` without the phase logic |
-| `rtl/` | phase generator in SystemVerilog |
+| `netlist/rubis.spice` | hand-written top level: `rubis_top` (with the self-test), `rubis` (the channel with its phase generator), and `rubis_core` without the logic |
+| `rtl/` | phase generator, self-test sequencer and the channel's whole logic in SystemVerilog |
+| `model/` | Verilog-A model of one channel (OpenVAF) |
+| `flow/` | the logic through the stock OpenROAD flow, and its timing check |
 | `benches/` | ngspice decks, one for each row of the specification, the block benches, the logic bench and the Verilog that runs several channels' logic in one Icarus simulation |
 | `rubis_meas/` | measurements of copy error, headroom, output resistance, trip point and cycles |
 | `scripts/` | logic synthesis, the event-driven logic netlist and plotting |

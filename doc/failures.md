@@ -485,3 +485,15 @@ of their margin:
   left a file named after the right-hand operand in the run folder.
 - Cause: in `.control`, `let a = b > c / 2` takes `>` as output redirection.
 - Fix: levels are turned into bits with `if` blocks (benches/selftest.sp, selftest_tr.sp).
+
+## Self-test failed a working driver at ff_hot
+
+- Symptom: the self-test run on the transistors (bench selftest_tr, extracted core) gave
+  test_pass = 0 at ff_hot and 1 at the other corners; the model's run passed everywhere.
+- Cause: into 12 kohm and 20 pF the output falls from 3.6 V to 0.1 V in about 0.35 us,
+  and vc then slews at about 2.4 V/us from 1.05 V to the flag's trip 1.19 V below vdd, so
+  the flag rose 1.07 us after S2 closed, after the 1 us blanking of the plan. The model
+  has no slew.
+- Fix: the flag's blanking is 1.5 us, and the self-test blanks 2 us before the 12 kohm
+  check and compares over 0.5 us in place of 1 us (155 cycles); the change of the plan
+  was reviewed (design review, T1 to T8).

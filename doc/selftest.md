@@ -29,7 +29,9 @@ same with or without the sequencer.
 
 Each half of the test runs the same steps, in clock cycles of the sequencer. The
 sequencer reads S2's drive (p_out) to know that the stimulation is running, so the flag
-is judged only inside STIM and after 1 us of blanking.
+is judged only inside STIM and after the blanking: 1.5 us into the 3 kohm load, as a user
+samples it, and 2 us into the 12 kohm load, where the flag rose 1.07 us after S2 closed at
+ff_hot (bench selftest_tr, extracted core).
 
 | step | cycles | store | stim | load | dac_fs | pass bit cleared when |
 |---|---|---|---|---|---|---|
@@ -37,12 +39,12 @@ is judged only inside STIM and after 1 us of blanking.
 | store | 10 (500 ns) | 1 | 0 | this half's | 1 | |
 | hold | 8 | 0 | 0 | this half's | 1 | |
 | start | until p_out rises, at most 8 | 0 | 1 | this half's | 1 | p_out never rises |
-| blanking | 20 (1 us) | 0 | 1 | this half's | 1 | p_out falls |
-| check | 20 (1 us) | 0 | 1 | this half's | 1 | p_out falls, or the flag differs from the half's expected level on any edge |
+| blanking | 30 (1.5 us), 40 (2 us) in the second half | 0 | 1 | this half's | 1 | p_out falls |
+| check | 10 (0.5 us) | 0 | 1 | this half's | 1 | p_out falls, or the flag differs from the half's expected level on any edge |
 | finish | 8 | 0 | 0 | this half's | 1 | p_out still high at the last cycle |
 
 The expected flag is low in the first half (3 kohm) and high in the second (12 kohm). A
-test takes 145 cycles (7.25 us) with a working driver. The cycle counts are parameters of
+test takes 155 cycles (7.75 us) with a working driver. The cycle counts are parameters of
 rubis_selftest. Hold must leave the phase generator time to finish its storage-to-hold
 sequence and arm stim (six edges after store falls), and the request step lets a store
 or stimulation that the user left running end before the test stores (four edges). Full
