@@ -47,6 +47,8 @@ meas tran v_logic find v(vdd_lv) at=9.4u
 meas tran t_lo when v(xdut.p_out_lv)=0.6 rise=1
 meas tran t_hi when v(xdut.p_out_lv)=0.6 rise=2
 meas tran t_done when v(test_done)=0.6 rise=1
+* the flag's delay into 12 kohm, from S2 closing, against the 2 us blanking of that check
+meas tran t_flag when v(flag)=0.6 rise=1 td=$&t_hi
 let t_lo_read = t_lo + 1.75u
 let t_hi_read = t_hi + 1.75u
 meas tran out_lo_v find v(out) at=$&t_lo_read
@@ -92,6 +94,8 @@ echo "flag_hi = $&flag_hi"
 echo "low_load = $&low_load"
 echo "high_load = $&high_load"
 echo "t_done_us = $&t_done_us"
+let flag_delay_us = (t_flag - t_hi) * 1e6
+echo "flag_delay_us = $&flag_delay_us"
 echo "test_done = $&done_bit"
 echo "test_pass = $&pass_bit"
 .endc

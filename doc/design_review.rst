@@ -99,7 +99,7 @@ each by a reviewer who had only the specification and the changed plan.
        an estimated 0.5 fF from x to g until the core was drawn.
      - rout and copy_low at every corner on the extracted core (signoff/rubis.toml simulates
        the drawn store, cascode and OTA as extracted): row store_c_xg
-       (signoff/rubis_store.toml) reads 0 fF from x to g in the drawn store cell, and the
+       (signoff/rubis_store.toml) reads 0.0012 fF from x to g in the drawn store cell, and the
        output resistance is 120.7 to 279.0 MOhm (207.9 at tt, above the stretch of 50)
        against 18.8 to 28.7 MOhm on the schematic with its 0.5 fF estimate; bench rout_terms
        splits the terms
@@ -198,7 +198,7 @@ each by a reviewer who had only the specification and the changed plan.
      - low
      - None on the schematic. The drawn store cell must keep x to g under about 0.17 fF
        for the stretch; 0.5 fF, the budget of R8, gives about 20 MOhm. The drawn cell has
-       no extracted capacitance from x to g, and on the extracted core the output
+       0.0012 fF from x to g, and on the extracted core the output
        resistance is 207.9 MOhm at tt.
      - rows rout, rout_stretch (bench rout, extracted core); bench rout_terms prints the split
      - yes, stretch met on the extracted core

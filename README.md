@@ -29,82 +29,92 @@ OTA output, the cascode gate, doubles as the compliance monitor.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit 0a350f3
-(`signoff run` on each configuration in `signoff/`, four corners, eight fixed-seed
-mismatch samples for the copy rows), which ended SIGNOFF OPEN for the driver and SIGNOFF
-PASS for the drawn OTA, cascode and store cell; an earlier clean-clone run of 4445cf0 gave
-the same driver figures. The driver's rows are from the schematic (xschem cells, the
-kit's devices with junction areas from the kit's formulas, and estimated wire loads),
-with the phase logic event-driven in the long benches. The OTA, cascode and store cell
-rows are from their extracted layouts, each in its own configuration. No whole-driver
-row simulates an extracted netlist yet.
+The figures below come from the clean-clone run of `.ci/run` on commit f1eb6f9 (`signoff
+run` on each configuration in `signoff/`, four corners, eight fixed-seed mismatch samples
+for the copy rows), which ended SIGNOFF OPEN for the driver, with only the two pedestal
+rows of the project's own in `signoff/pending`, and SIGNOFF PASS for the drawn OTA,
+cascode and store cell. In the driver's rows the store cell, the cascode and the OTA are
+their extracted layouts (Magic, capacitance; the cascode's output path with resistance),
+the other blocks are xschem schematics with the kit's devices, the wiring between the
+three drawn cells is an estimate, and the logic is event-driven in the long benches;
+"extracted core" below means that. `signoff` prints these rows as "met on the schematic",
+its wording for every simulated row of a configuration of kind models; the netlists it
+simulated (cells.spice of each run) hold the extracted cells.
 
 ![four cycles at tt](doc/cycles_tt.png)
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| four cycles at tt (function_tt) | at least 4 | 4 | tt | schematic | met |
-| four cycles at every corner (function) | at least 4 | 4 | all | schematic | met |
-| copy error, 500 uA | 3 % | 0.35 % | ss_cold | schematic | met |
-| copy error, 31 uA | 3 % | 0.75 % | ff_hot | schematic | met |
-| copy error, 500 uA, 8 mismatch samples | 3 % | 0.32 % | tt | schematic | met |
-| copy error, 31 uA, 8 mismatch samples | 3 % | 0.41 % | tt | schematic | met |
-| headroom, 0.3 V against 1.5 V | 2 % | 0.056 % | ss_hot | schematic | met |
-| headroom at 0.15 V (stretch, tt) | 2 % | 0.83 % | tt | schematic | met |
-| flag low down to (500 uA) | 0.3 V | 0.19 V | ss_hot | schematic | met |
-| current lost when the flag rises, 500 uA | 5 % | 1.83 % | ff_hot | schematic | met |
-| flag low down to (31 uA) | 0.3 V | 0.093 V | ss_hot | schematic | met |
-| current lost when the flag rises, 31 uA | 5 % | 4.53 % | ff_hot | schematic | met |
-| output resistance, 500 uA, 1.5 V | 5 MOhm | 18.8 MOhm | ss_cold | schematic | met (greatest 28.7 MOhm, ss_hot) |
-| output resistance (stretch, tt) | 50 MOhm | 19.9 MOhm | tt | schematic | missed |
-| storage speed, 500 uA | 1 % | 0.10 % | ss_hot | schematic | met |
-| storage speed, 31 uA | 1 % | 0.31 % | ss_hot | schematic | met |
-| phase margin in storage, 500 uA | 50 deg | 55.9 deg | ss_cold | schematic | met |
-| phase margin in storage, 31 uA | 50 deg | 65.0 deg | tt | schematic | met |
-| phase margin in stimulation, 500 uA | 50 deg | 84.6 deg | ss_cold | schematic | met |
-| phase margin in stimulation, 31 uA | 50 deg | 68.6 deg | ss_cold | schematic | met |
-| quiescent power at 3.3 V, tt | 80 uW | 61.1 uW | tt | schematic | met |
-| model against transistors | 2 % | not built | | | pending |
+| four cycles at tt (function_tt) | at least 4 | 4 | tt | extracted core | met |
+| four cycles at every corner (function) | at least 4 | 4 | all | extracted core | met |
+| copy error, 500 uA | 3 % | 0.48 % | ss_cold | extracted core | met |
+| copy error, 31 uA | 3 % | 1.00 % | ff_hot | extracted core | met |
+| copy error, 500 uA, 8 mismatch samples | 3 % | 0.41 % | tt | extracted core | met |
+| copy error, 31 uA, 8 mismatch samples | 3 % | 0.62 % | tt | extracted core | met |
+| headroom, 0.3 V against 1.5 V | 2 % | 0.055 % | ss_hot | extracted core | met |
+| headroom at 0.15 V (stretch, tt) | 2 % | 1.10 % | tt | extracted core | met |
+| flag low down to (500 uA) | 0.3 V | 0.19 V | ss_hot | extracted core | met |
+| current lost when the flag rises, 500 uA | 5 % | 1.93 % | ff_hot | extracted core | met |
+| flag low down to (31 uA) | 0.3 V | 0.093 V | ss_hot | extracted core | met |
+| current lost when the flag rises, 31 uA | 5 % | 4.66 % | ff_hot | extracted core | met |
+| output resistance, 500 uA, 1.5 V | 5 MOhm | 120.7 MOhm | ff_hot | extracted core | met (279.0 MOhm at ss_cold) |
+| output resistance (stretch, tt) | 50 MOhm | 207.9 MOhm | tt | extracted core | met |
+| storage speed, 500 uA | 1 % | 0.10 % | ss_hot | extracted core | met |
+| storage speed, 31 uA | 1 % | 0.35 % | ss_hot | extracted core | met |
+| phase margin in storage, 500 uA | 50 deg | 54.4 deg | ss_cold | extracted core | met |
+| phase margin in storage, 31 uA | 50 deg | 63.9 deg | tt | extracted core | met |
+| phase margin in stimulation, 500 uA | 50 deg | 83.9 deg | ss_cold | extracted core | met |
+| phase margin in stimulation, 31 uA | 50 deg | 67.5 deg | ss_cold | extracted core | met |
+| quiescent power at 3.3 V, tt | 80 uW | 61.1 uW | tt | extracted core | met |
+| model against transistors, 0.3 V to vdd | 2 % | 0.21 % | ss_hot | model against extracted core | met |
 | logic bench failures | 0 | 0 | | RTL | met |
 | unknown outputs after reset | 0 | 0 | | RTL | met |
-| flow (route, slack) | 0 | not built | | | pending |
+| routing violations of the logic | 0 | 0 | | routed logic | met |
+| setup slack, slow and fast corners, 5 % derate | 0 ns | 9.15 ns | slow | routed logic, OpenRCX | met |
+| hold slack, slow and fast corners, 5 % derate | 0 ns | 0.0995 ns | fast | routed logic, OpenRCX | met |
 
 The project's own rows:
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| copy error after 1 ms of hold, 500 uA | 3 % | 0.38 % | ff_hot | schematic | met |
-| copy error after 1 ms of hold, 31 uA | 3 % | 2.13 % | ff_hot | schematic | met |
-| droop of the store cell alone, 31 uA | 2 %/ms | 1.42 %/ms | ff_hot | schematic | met |
-| flag into the 3 kohm test load | low | low | all | schematic | met |
-| flag into the 12 kohm test load | high | high | all | schematic | met |
-| switch states and order, logic as transistors | 0 errors | 0 | all | schematic | met |
-| stored 500 uA at the load, logic as transistors | 3 % | 0.36 % | ss_cold | schematic | met |
-| inner loop phase margin | 65 deg | 81.1 deg | ss_cold | schematic | met |
-| S1 on-resistance | 500 ohm | 444 ohm | ss_hot | schematic | met |
-| Sdac on-resistance | 500 ohm | 331 ohm | ss_hot | schematic | met |
-| S2 on-resistance | 80 ohm | 73.1 ohm | ss_hot | schematic | met |
-| step on g from S1, 31 uA | 0.35 mV | -0.24 mV | ss_hot | schematic | met |
-| step on g from Sbp, 31 uA | 0.2 mV | 0.14 mV | ss_hot | schematic | met |
-| flag trip below vdd | 0.75 to 1.25 V | 1.10 to 1.19 V | all | schematic | met |
-| flag supply current | 2 uA | 1.29 uA | ff_hot | schematic | met |
+| copy error after 1 ms of hold, 500 uA | 3 % | 0.48 % | ss_cold | extracted core | met |
+| copy error after 1 ms of hold, 31 uA | 3 % | 2.35 % | ff_hot | extracted core | met |
+| droop of the store cell alone, 31 uA | 2 %/ms | 1.39 %/ms | ff_hot | extracted store | met |
+| flag into the 3 kohm test load | low | low | all | extracted core | met |
+| flag into the 12 kohm test load | high | high | all | extracted core | met |
+| switch states and order, logic as transistors | 0 errors | 0 | all | extracted core, logic as kit transistors | met |
+| stored 500 uA at the load, logic as transistors | 3 % | 0.49 % | ss_cold | extracted core, logic as kit transistors | met |
+| inner loop phase margin | 65 deg | 80.4 deg | ss_cold | extracted core | met |
+| S1 on-resistance | 500 ohm | 444 ohm | ss_hot | extracted store | met |
+| Sdac on-resistance | 500 ohm | 343 ohm | ss_hot | extracted cascode | met |
+| S2 on-resistance | 80 ohm | 76.5 ohm | ss_hot | extracted cascode | met |
+| step on g from S1, 31 uA | 0.35 mV | 0.86 mV | ff_hot | extracted store | missed (pending; doc/failures.md) |
+| step on g from Sbp, 31 uA | 0.2 mV | -0.60 mV | ff_hot | extracted store | missed (pending; doc/failures.md) |
+| flag trip below vdd | 0.75 to 1.25 V | 1.10 to 1.19 V | all | schematic flag detector | met |
+| flag supply current | 2 uA | 1.29 uA | ff_hot | schematic flag detector | met |
+| output resistance fitted to the model | 80 MOhm | 120.8 MOhm | ff_hot | model fit to extracted core | met |
+| self-test around the model (done, pass) | 1, 1 | 1, 1 | all | model, logic event-driven | met |
+| self-test on the transistors (done, pass) | 1, 1 | 1, 1 | all | extracted core, logic event-driven | met |
 | OTA DC gain into the cascode | 66 dB | 81.0 dB | ff_hot | extracted OTA | met |
 | OTA and cascode loop phase margin | 65 deg | 82.2 deg | tt | extracted OTA | met |
-| S2 on-resistance, drawn cascode | 80 ohm | 76.5 ohm | ss_hot | extracted cascode | met |
+| S2 on-resistance, drawn cascode alone | 80 ohm | 76.5 ohm | ss_hot | extracted cascode | met |
 | droop of the drawn store cell alone, 31 uA | 2 %/ms | 1.39 %/ms | ff_hot | extracted store | met |
-| capacitance from x to g, drawn store cell | 0.5 fF | 0 fF | all | extracted store | met |
+| capacitance from x to g, drawn store cell | 0.5 fF | 0.0012 fF | all | extracted store | met |
 
-The three planted faults (S1's x-side PMOS gate on the wrong net, S1 opening after Sdac in
-the logic, and a missing via between M1's gate and Cmem's top plate in the store layout)
-are caught. The drawn OTA is 43.0 x 48.2 um (2082 um2), the cascode 33.7 x 18.3 um
-(631 um2) and the store cell 83.3 x 83.6 um (6964 um2, Cmem over the devices), all DRC
-and LVS clean; `doc/layout.png` shows them. Magic extracts no capacitance from x to g in
-the store cell: g runs on the lowest bus under Cmem's bottom plate, with vss beside it.
+The four planted faults are caught: S1's x-side PMOS gate on the wrong net in the store
+cell's schematic and layout (row ron_s1), S1 opening after Sdac in the logic (logic bench),
+a missing via between M1's gate and Cmem's top plate in the store layout (LVS), and M3
+drawn at 0.45 um in place of 0.8 um (row model_rout, 52 MOhm at ff_hot). The drawn OTA is
+43.0 x 48.2 um (2082 um2, 108 fF of extracted wiring), the cascode 33.7 x 18.3 um (631 um2,
+47 fF) and the store cell 83.3 x 83.6 um (6964 um2, Cmem over the devices, 402 fF), all
+DRC and LVS clean; `doc/layout.png` shows them. The logic (self-test and phase generator)
+routes in a 140 x 140 um block of the stock flow (doc/flow.md). The datasheet is
+`doc/datasheet.md`.
 
-The whole `.ci/run` took 7.7 minutes on 8 cores (8.5 minutes for 4445cf0). The longest
-benches at one corner in the run of 4445cf0, with every other bench beside them: cycles
-5.0 minutes, settle 3.1, phases (logic as transistors) 1.4, rout, copy and compliance
-about 1.1 each. Alone, the four-cycle bench takes about 4 minutes at a corner.
+The whole `.ci/run` took 31.9 minutes on 8 cores, 1.9 minutes over its 30-minute aim, of
+which 27 minutes are the driver's configuration. Alone, the four-cycle bench takes about 4
+minutes at a corner, the self-test on the transistors about 4 minutes, and the model bench
+about 2 minutes.
 
 ## Operation
 
@@ -128,8 +138,9 @@ domain; `store` and `stim` pass through two-flop synchronisers.
   a new storage.
 - A stored value is used within 1.1 ms of its sample instant (1 ms of hold and 100 us of
   stimulation), the case that the bench `hold` simulates with x left floating. At ff_hot
-  the 31 uA code meets 3 % up to 1.6 ms of hold (2.97 % in a hand run of the hold deck
-  with 1.6 ms, schematic), or about 1.35 ms with the 0.37 % noise estimate of
+  the 31 uA code meets 3 % up to about 1.45 ms of hold on the extracted core (2.97 % with
+  1.45 ms and 3.04 % with 1.5 ms, in hand runs of the hold deck with its hold lengthened,
+  `signoff sim` at ff_hot), or about 1.2 ms with the 0.37 % noise estimate of
   `doc/noise.md` added; the droop is about 1.4 % a millisecond there and far less at the
   other corners.
 - `flag` is meaningful in STIM only, after 1.5 us of blanking. At ff_hot a full-scale

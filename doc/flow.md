@@ -36,7 +36,7 @@ takes about one minute on two or three cores.
 The stages are synthesis, floorplan with the stock power grid, global placement, I/O placement,
 resizing, detailed placement, clock tree synthesis with the timing repair above, global route
 with its incremental repair, detailed route, fill cells, metal fill and the final GDS merge.
-The die size is set by the stock power ring, not by the logic, whose 93 cells take 1760 um2.
+The die size is set by the stock power ring, not by the logic, whose 203 cells after synthesis take 3879 um2 (41 % of the core).
 
 ## Constraints
 
@@ -75,16 +75,16 @@ must equal its metric) and the count on the final layout.
 
 ## Results
 
-Run `signoff sim signoff/rubis.toml flow --corner tt --out build/w_flow` with rubis_logic as
-top, on three cores (2.4 minutes). The figures are from the routed and extracted layout.
+The clean-clone run of `.ci/run` on commit f1eb6f9 (bench flow of signoff/rubis.toml), with
+rubis_logic as top. The figures are from the routed and extracted layout.
 
 | figure | value | binding path |
 |---|---|---|
 | route_violations | 0 | |
-| setup_slow_ns | 9.150 | tl_lo to tl_lo_o, the self-test's pass-through of the user's test-load request (20 ns in, 20 ns out) |
-| hold_slow_ns | 0.189 | rst_n into the self-test's reset synchroniser |
-| setup_fast_ns | 9.506 | the same pass-through |
-| hold_fast_ns | 0.096 | a state register of the phase generator feeding another |
+| setup_slow_ns | 9.154 | tl_hi to tl_hi_o, the self-test's pass-through of the user's test-load request (20 ns in, 20 ns out) |
+| hold_slow_ns | 0.189 | test_start into its synchroniser |
+| setup_fast_ns | 9.507 | the same pass-through |
+| hold_fast_ns | 0.0995 | the test_start synchroniser into the self-test's state register (0.100 ns as printed by the path report) |
 
 An earlier run with rubis_phase alone as top (63 cells, 20 flip-flops) gave 28.616, 0.2015,
 29.280 and 0.1069 ns with no violation, the same to the last digit from `make flow` on three
