@@ -111,10 +111,14 @@ DRC and LVS clean; `doc/layout.png` shows them. The logic (self-test and phase g
 routes in a 140 x 140 um block of the stock flow (doc/flow.md). The datasheet is
 `doc/datasheet.md`.
 
-The whole `.ci/run` took 31.9 minutes on 8 cores, 1.9 minutes over its 30-minute aim, of
-which 27 minutes are the driver's configuration. Alone, the four-cycle bench takes about 4
-minutes at a corner, the self-test on the transistors about 4 minutes, and the model bench
-about 2 minutes.
+A clean-clone `.ci/run` of commit a9ab144, which gave the same figures, took 25.1 minutes
+on 8 cores, 20.7 of them in the driver's rows and 3.7 in its planted faults (the run of
+f1eb6f9 shared the machine with other simulations and took 31.9). In that run the longest
+benches at one corner, beside seven others, were cycles 7.8 to 10.7 minutes, settle 6.0 to
+8.3, the self-test on the transistors about 4, and the model bench, the copy bench and its
+mismatch samples, compliance, rout and hold 1.5 to 2 each. Alone, the four-cycle bench
+takes about 4 minutes at a corner. The model bench now runs its three transistor runs side
+by side (1 minute at tt alone).
 
 ## Operation
 
