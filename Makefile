@@ -127,3 +127,11 @@ flow:
 
 flow-picture: flow
 	python3 flow/picture.py doc/flow.png $(FLOW_GDS)
+
+# the datasheet's electrical table and curves from the driver's last whole sign-off run
+# (make check); RUN names that run in the table
+.PHONY: datasheet
+RUN ?= the last whole run of signoff/rubis.toml
+datasheet:
+	python3 scripts/datasheet_table.py build/signoff/rubis/spec/values.csv "$(RUN)" doc/datasheet.md
+	PYTHONPATH=. python3 scripts/plot_datasheet.py build/signoff/rubis/spec doc

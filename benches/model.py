@@ -21,7 +21,6 @@ import json
 import os
 import re
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -84,17 +83,10 @@ def main():
     if built.returncode != 0 or not osdi.is_file():
         raise BenchError(f"openvaf could not compile {SOURCE}; see {folder / 'openvaf.log'}")
 
-    # the three transistor runs are independent: one ngspice process each, side by side, each in
-    # a folder of its own because every deck writes its table under a fixed name
     core = ROOT / "benches/model_core.inc"
-    runs = {"fit_tr": ("model_fit.sp", "model_fit.dat"), "rout_tr": ("model_rout.sp", "model_rout.dat"),
-            "cmp_tr": ("model_cmp.sp", "model_cmp.dat")}
-    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        started = {}
-        for name, (source, table) in runs.items():
-            (folder / name).mkdir(exist_ok=True)
-            started[name] = pool.submit(simulate, folder / name, name, deck(source, core, header, netlist), table)
-        fit_tr, rout_tr, cmp_tr = (started[name].result() for name in runs)
+    fit_tr = simulate(folder, "fit_tr", deck("model_fit.sp", core, header, netlist), "model_fit.dat")
+    rout_tr = simulate(folder, "rout_tr", deck("model_rout.sp", core, header, netlist), "model_rout.dat")
+    cmp_tr = simulate(folder, "cmp_tr", deck("model_cmp.sp", core, header, netlist), "model_cmp.dat")
 
     params, notes = model.fit(fit_tr, rout_tr)
     card = folder / "model_card.inc"

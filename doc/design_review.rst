@@ -127,11 +127,13 @@ each by a reviewer who had only the specification and the changed plan.
        test.
      - high
      - Bench testload stores full scale and stimulates into each test load at every
-       corner, requiring the flag low and then high. The sequencer against the
-       compiled Verilog-A model (co-simulation) comes with the model.
-     - rows testload_low_flag, testload_high_flag (bench testload); the sequencer is
-       listed in signoff/pending
-     - partly
+       corner, requiring the flag low and then high. The self-test sequencer runs against
+       the compiled Verilog-A model (co-simulation, bench selftest) and against the
+       transistors (bench selftest_tr), and the planted fault selftest_loads_swapped
+       swaps the two enables in the model's bench, which must then report no pass.
+     - rows testload_low_flag, testload_high_flag (bench testload), selftest_model,
+       selftest_transistors (every corner); fault selftest_loads_swapped
+     - yes
    * - C3
      - HOLD has no time limit, while droop was budgeted for 100 us: the first of many
        channels waits 0.7 to 1 ms before the common stimulation, which adds 1.4 to
@@ -369,4 +371,19 @@ each by a reviewer who had only the specification and the changed plan.
        every output; the phase generator samples store and stim a clock later; a flag
        edge inside the window fails the every-edge comparison.
      - logic bench (reset during storage and stimulation; reset_unknowns)
+     - yes
+   * - M1
+     - The model's flag against the transistors': a model whose flag rose at another
+       output voltage than the circuit's would pass a self-test around the model that the
+       transistors fail, or the reverse.
+     - medium
+     - The model bench calibrates the flag's rise on the knee's staircase of the
+       transistors at each corner and prints both: 0.145 to 0.195 V at 500 uA and 0.075
+       to 0.095 V at 31 uA (clean-clone run of 5d26d47). They agree there by construction,
+       to the staircase's 10 mV step; the model's own flag is measured on its rerun of the
+       same staircase (flag_500_model_v). The model has no slew of vc, so its flag rises
+       at once where the circuit's takes up to 1.08 us (T1); the self-test on the
+       transistors covers that.
+     - bench model (flag_500_v, flag_500_model_v, flag_31_v, flag_31_model_v, every
+       corner); bench selftest_tr
      - yes

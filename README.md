@@ -101,10 +101,11 @@ The project's own rows:
 | droop of the drawn store cell alone, 31 uA | 2 %/ms | 1.39 %/ms | ff_hot | extracted store | met |
 | capacitance from x to g, drawn store cell | 0.5 fF | 0.0012 fF | all | extracted store | met |
 
-The four planted faults are caught: S1's x-side PMOS gate on the wrong net in the store
+The five planted faults are caught: S1's x-side PMOS gate on the wrong net in the store
 cell's schematic and layout (row ron_s1), S1 opening after Sdac in the logic (logic bench),
-a missing via between M1's gate and Cmem's top plate in the store layout (LVS), and M3
-drawn at 0.45 um in place of 0.8 um (row model_rout, 52 MOhm at ff_hot). The drawn OTA is
+a missing via between M1's gate and Cmem's top plate in the store layout (LVS), M3 drawn at
+0.45 um in place of 0.8 um (row model_rout, 52 MOhm at ff_hot), and the two test-load
+enables swapped in the self-test's bench around the model (row selftest_model). The drawn OTA is
 43.0 x 48.2 um (2082 um2, 108 fF of extracted wiring), the cascode 33.7 x 18.3 um (631 um2,
 47 fF) and the store cell 83.3 x 83.6 um (6964 um2, Cmem over the devices, 402 fF), all
 DRC and LVS clean; `doc/layout.png` shows them. The logic (self-test and phase generator)
@@ -117,8 +118,8 @@ f1eb6f9 shared the machine with other simulations and took 31.9). In that run th
 benches at one corner, beside seven others, were cycles 7.8 to 10.7 minutes, settle 6.0 to
 8.3, the self-test on the transistors about 4, and the model bench, the copy bench and its
 mismatch samples, compliance, rout and hold 1.5 to 2 each. Alone, the four-cycle bench
-takes about 4 minutes at a corner. The model bench now runs its three transistor runs side
-by side (1 minute at tt alone).
+takes about 4 minutes at a corner. A later clean-clone run, of 5d26d47, took 28.3 minutes
+on the same machine with every bench slower by a quarter to a half.
 
 ## Operation
 
@@ -188,6 +189,7 @@ clone. Runs that CI does not make, recorded in `doc/`:
 | `make model-doc` | the model's fit at the four corners, and its plot | `doc/model.md`, `doc/model_tt.png` |
 | `make flow-picture` | the logic routed by the stock flow, and its picture | `doc/flow.md`, `doc/flow.png` |
 | `make selftest_gates` | the self-test bench on the synthesised gate netlist | `doc/selftest.md` |
+| `make datasheet` | the datasheet's electrical table and curves from the last `make check` | `doc/datasheet.md`, `doc/iv_corners.png`, `doc/flag_corners.png` |
 
 ## Layout of the repository
 
