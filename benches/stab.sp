@@ -96,6 +96,7 @@ let ti = i(vinjc_b)/(1 - i(vinjc_b))
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+wrdata loop_store_fs.dat tdb tph
 let fc = -1
 let phc = 1000
 meas ac fc when tdb=0 fall=1
@@ -175,6 +176,7 @@ let ti = i(vinjc_b)/(1 - i(vinjc_b))
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+wrdata loop_store_low.dat tdb tph
 let fc = -1
 let phc = 1000
 meas ac fc when tdb=0 fall=1
@@ -234,6 +236,7 @@ let ti = i(vinjc_b)/(1 - i(vinjc_b))
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+wrdata loop_stim_fs.dat tdb tph
 let fc = -1
 let phc = 1000
 meas ac fc when tdb=0 fall=1
@@ -258,6 +261,7 @@ let ti = i(vinjc_b)/(1 - i(vinjc_b))
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+wrdata loop_stim_low.dat tdb tph
 let fc = -1
 let phc = 1000
 meas ac fc when tdb=0 fall=1

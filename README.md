@@ -189,7 +189,7 @@ clone. Runs that CI does not make, recorded in `doc/`:
 | `make model-doc` | the model's fit at the four corners, and its plot | `doc/model.md`, `doc/model_tt.png` |
 | `make flow-picture` | the logic routed by the stock flow, and its picture | `doc/flow.md`, `doc/flow.png` |
 | `make selftest_gates` | the self-test bench on the synthesised gate netlist | `doc/selftest.md` |
-| `make datasheet` | the datasheet's electrical table and curves from the last `make check` | `doc/datasheet.md`, `doc/iv_corners.png`, `doc/flag_corners.png` |
+| `make datasheet` | the datasheet's electrical table and curves from the last `make check` | `doc/datasheet.md`, `doc/iv_corners.png`, `doc/flag_corners.png`, `doc/loop_corners.png` |
 
 ## Layout of the repository
 

@@ -186,9 +186,16 @@ headroom, and the flag rises once vc passes its trip, 1.10 to 1.19 V below vdd.
 
 ![flag against the output voltage](flag_corners.png)
 
-The curves of this page are drawn by scripts/plot_datasheet.py from the run that made the
-electrical table, and the four-cycle run by scripts/plot_cycles.py (make cycles). No plot of
-the loop gain is given; the phase margins stand in the table.
+The regulation loop's gain and phase, broken at vc by double injection, in storage and in
+stimulation into 4 kohm, at both codes and four corners (stability bench; its phase margins
+are the table's).
+
+![loop gain and phase](loop_corners.png)
+
+The curves of this page are drawn by scripts/plot_datasheet.py (make datasheet): the output
+current and the flag from the run that made the electrical table, the loop from
+`signoff sim signoff/rubis.toml stab` at the four corners on the same circuit, which gave
+the same phase margins; the four-cycle run by scripts/plot_cycles.py (make cycles).
 
 ![four cycles at tt](cycles_tt.png)
 
