@@ -116,8 +116,9 @@ A clean-clone `.ci/run` of commit a9ab144, which gave the same figures, took 25.
 on 8 cores, 20.7 of them in the driver's rows and 3.7 in its planted faults (the run of
 f1eb6f9 shared the machine with other simulations and took 31.9). In that run the longest
 benches at one corner, beside seven others, were cycles 7.8 to 10.7 minutes, settle 6.0 to
-8.3, the self-test on the transistors about 4, and the model bench, the copy bench and its
-mismatch samples, compliance, rout and hold 1.5 to 2 each. Alone, the four-cycle bench
+8.3, the self-test on the transistors about 4, the logic's OpenROAD flow 3.7 (synthesis to
+the final timing check, on the cores it shared), and the model bench, the copy bench and
+its mismatch samples, compliance, rout and hold 1.5 to 2 each. Alone, the four-cycle bench
 takes about 4 minutes at a corner. A later clean-clone run, of 5d26d47, took 28.3 minutes
 on the same machine with every bench slower by a quarter to a half.
 
