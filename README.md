@@ -119,8 +119,10 @@ benches at one corner, beside seven others, were cycles 7.8 to 10.7 minutes, set
 8.3, the self-test on the transistors about 4, the logic's OpenROAD flow 3.7 (synthesis to
 the final timing check, on the cores it shared), and the model bench, the copy bench and
 its mismatch samples, compliance, rout and hold 1.5 to 2 each. Alone, the four-cycle bench
-takes about 4 minutes at a corner. A later clean-clone run, of 5d26d47, took 28.3 minutes
-on the same machine with every bench slower by a quarter to a half.
+takes about 4 minutes at a corner. Later clean-clone runs on the same machine were slower:
+5d26d47 took 28.3 minutes, and 112c65e, which adds a fifth planted fault, took 33.1 minutes,
+3.1 over the aim, with 229 CPU-minutes against 157 for a9ab144 and every bench slower by a
+quarter to a half.
 
 ## Operation
 
