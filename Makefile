@@ -73,15 +73,28 @@ cycles: setup all
 # drawn core: magic runs one script a cell
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := rubis_ota rubis_cascode rubis_store
+PEX_CELLS := rubis_store rubis_ota
 
 all: layout
 
-layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(PEX_CELLS:%=build/pex/%.spice)
 
 build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@
+
+# the netlists that the whole driver simulates for the store cell and the OTA: Magic's
+# extraction of the flattened cell with its wiring capacitance, each device's fingers joined
+# into one multi-finger device (scripts/merge_fingers.py). The cascode keeps the sign-off's
+# own extraction, whose wire resistance a finger-by-finger netlist needs.
+build/pex/%.spice: build/layout/%.gds build/cells/%.spice layout/extract.tcl scripts/flatten_gds.py scripts/merge_fingers.py
+	@mkdir -p build/pex
+	rm -f build/pex/$*.flat.gds build/pex/$*.fingers.spice
+	klayout -b -r scripts/flatten_gds.py -rd src=$< -rd dst=build/pex/$*.flat.gds > build/pex/$*.log 2>&1
+	CELL=$* GDS=build/pex/$*.flat.gds OUT=build/pex/$*.fingers.spice \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl >> build/pex/$*.log 2>&1 < /dev/null
+	python3 scripts/merge_fingers.py build/pex/$*.fingers.spice build/cells/$*.spice $@
 
 plot: doc/layout.png
 

@@ -27,3 +27,10 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# an internal net's name: a label that is no port, so that the extracted netlist
+# keeps the schematic's name for it
+proc name {net layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $net c $layer
+}

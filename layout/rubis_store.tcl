@@ -300,6 +300,11 @@ foreach net {x d p_smp_b p_bp_b} {
     set yb [ybus $net]
     pin $net m2 [expr {$xl - 0.15}] [expr {$yb - 0.15}] [expr {$xl + 0.15}] [expr {$yb + 0.15}]
 }
+foreach net {g b bd m gna gnb gpa gpb bg} {
+    set xl [tcl::mathfunc::min {*}[dict get $reach $net]]
+    set yb [ybus $net]
+    name $net m2 [expr {$xl - 0.15}] [expr {$yb - 0.15}] [expr {$xl + 0.15}] [expr {$yb + 0.15}]
+}
 
 select top cell
 puts "bbox [box values]"

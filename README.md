@@ -34,7 +34,9 @@ run` on each configuration in `signoff/`, four corners, eight fixed-seed mismatc
 for the copy rows), which ended SIGNOFF OPEN for the driver, with only the two pedestal
 rows of the project's own in `signoff/pending`, and SIGNOFF PASS for the drawn OTA,
 cascode and store cell. In the driver's rows the store cell, the cascode and the OTA are
-their extracted layouts (Magic, capacitance; the cascode's output path with resistance),
+their extracted layouts (Magic, capacitance; the cascode's output path with resistance;
+the store cell and the OTA from make's extraction, with each device's fingers joined into
+one multi-finger device by `scripts/merge_fingers.py`, the cascode from the sign-off's own),
 the other blocks are xschem schematics with the kit's devices, the wiring between the
 three drawn cells is an estimate, and the logic is event-driven in the long benches;
 "extracted core" below means that. `signoff` prints these rows as "met on the schematic",
@@ -172,7 +174,8 @@ Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (def
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
 item stands in `signoff/pending`.
 
-Run the four-cycle job at typical and plot it to `doc/cycles_tt.png` (about 4.5 minutes):
+Run the four-cycle job at typical and plot it to `doc/cycles_tt.png` (its simulation took
+6.3 minutes alone on the 8-core machine of the CI runs below):
 
     make cycles
 

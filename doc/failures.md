@@ -497,3 +497,21 @@ of their margin:
 - Fix: the flag's blanking is 1.5 us, and the self-test blanks 2 us before the 12 kohm
   check and compares over 0.5 us in place of 1 us (155 cycles); the change of the plan
   was reviewed (design review, T1 to T8).
+
+## CI over 30 minutes once the core was extracted
+
+- Symptom: the clean-clone `.ci/run` of 112c65e took 33.1 minutes on 8 cores, 229
+  CPU-minutes; the four-cycle bench alone at tt took 10.8 minutes, against about 4 with
+  the schematic core.
+- Cause: Magic extracts every gate finger as a device of its own, so the extracted store
+  cell had 86 transistors and 15 resistor segments where its schematic has 19 and 2, and
+  the OTA 42 where its schematic has 23. ngspice spent 573 of its 680 s loading device
+  models (rusage of that run: 163,594 iterations, about 3.5 ms each).
+- Fix: the whole driver simulates the store cell and the OTA from make's own extraction
+  (Magic, the same capacitance extraction, 402.0 fF and 108.1 fF as the sign-off's), with
+  the fingers of each device joined into one multi-finger device whose junction areas and
+  perimeters are summed node by node (scripts/merge_fingers.py, with its tests). The
+  four-cycle bench at tt then took 6.3 minutes alone; a 5.3 us cut of it gave the same
+  output current to 6e-5 of its value, and the switch bench at tt the same S1 step
+  (0.5381 against 0.5382 mV). The cascode keeps the sign-off's extraction with wire
+  resistance, whose nodes differ finger by finger.
