@@ -90,11 +90,11 @@ build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 # own extraction, whose wire resistance a finger-by-finger netlist needs.
 build/pex/%.spice: build/layout/%.gds build/cells/%.spice layout/extract.tcl scripts/flatten_gds.py scripts/merge_fingers.py
 	@mkdir -p build/pex
-	rm -f build/pex/$*.flat.gds build/pex/$*.fingers.spice
+	rm -f build/pex/$*.flat.gds build/pex/$*.fingers.spice build/pex/$*.ext
 	klayout -b -r scripts/flatten_gds.py -rd src=$< -rd dst=build/pex/$*.flat.gds > build/pex/$*.log 2>&1
 	CELL=$* GDS=build/pex/$*.flat.gds OUT=build/pex/$*.fingers.spice \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl >> build/pex/$*.log 2>&1 < /dev/null
-	python3 scripts/merge_fingers.py build/pex/$*.fingers.spice build/cells/$*.spice $@
+	python3 scripts/merge_fingers.py build/pex/$*.fingers.spice build/pex/$*.ext build/cells/$*.spice $@
 
 plot: doc/layout.png
 

@@ -224,8 +224,10 @@ each by a reviewer who had only the specification and the changed plan.
      - S1b's strips joined by straps inside the device, no column of S1b in the bus
        channel, the follower's vss strip between m and its gate column, b's bus beside vss
        and d, the dummy retrimmed to 0.5 um on the extracted cell: g to m 5.6 fF, b to bd
-       2.2 fF; S1's step +0.01 to +0.86 mV and Sbp's -0.29 to -0.60 mV. What remains is in
-       the devices' own geometry; closing it needs a change of the circuit. Both rows are
+       2.2 fF; S1's step +0.01 to +0.86 mV and Sbp's -0.29 to -0.60 mV, and with the
+       gate resistors' bodies joined to their ends in the simulated netlist +0.13 to
+       +1.09 mV and -0.22 to -0.49 mV. What remains is in the devices' own geometry;
+       closing it needs a change of the circuit. Both rows are
        listed in signoff/pending with these figures (doc/failures.md).
      - rows pedestal_s1, pedestal_sbp (bench switches, every corner, extracted store
        cell); copy_low, copy_low_mismatch, hold_low

@@ -5,12 +5,19 @@ simulator 24 model evaluations at each step. Fingers in parallel (same model, ga
 and source pair, finger width and length) become one device of the kit's multi-finger form:
 w the fingers' sum, ng their count, and ad, as, pd, ps each the sum of the junction areas and
 perimeters that the fingers have at that node (the kit's models take these as given when as is
-set). Every capacitor and every other device is kept as extracted, and the ports are put in
-the schematic's order.
+set). Every other device is kept as extracted, and the ports are put in the schematic's
+order; labelled internal nets, which Magic lists as ports, stay inside.
 
-    python3 scripts/merge_fingers.py EXTRACTED.spice SCHEMATIC.spice OUT.spice
+Magic also gives each resistor's body a node of its own, which only capacitors reach, so that
+the netlist would have no dc path to it; its .ext file names that node in the resistor's device
+line. Each capacitance of a body is split half to each end of its resistor (the lumped form of
+a distributed line), capacitances between the same two nodes are summed, and a capacitor whose
+two ends become one node is dropped. A node that only capacitors reach after that is an error.
+
+    python3 scripts/merge_fingers.py EXTRACTED.spice CELL.ext SCHEMATIC.spice OUT.spice
 """
 import collections
+import shlex
 import sys
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -35,7 +42,9 @@ def joined_lines(lines):
     """Lines with their '+' continuations joined, comments and blank lines dropped."""
     out = []
     for line in lines:
-        text = line.strip()
+        # Magic's inline remarks ("$ **FLOATING" on a node that no transistor reaches) are
+        # dropped; floating nodes are found after the folding below
+        text = line.split(" $", 1)[0].strip()
         if not text or text.startswith("*"):
             continue
         if text.startswith("+"):
@@ -47,9 +56,40 @@ def joined_lines(lines):
     return out
 
 
-def merge(lines, ports):
-    """The merged subcircuit's lines; ports is the schematic's port order."""
-    head, ends, kept = None, False, []
+def resistor_bodies(ext_lines):
+    """{body node: (end, end)} from the resistor device lines of a Magic .ext file."""
+    bodies = {}
+    for line in ext_lines:
+        if not line.startswith("device rsubckt"):
+            continue
+        try:
+            names = [t for t in shlex.split(line, posix=False) if t.startswith('"')]
+        except ValueError:
+            raise NetlistError(f"unreadable device line: {line.strip()}") from None
+        # substrate, the body, then the two ends
+        if len(names) != 4:
+            raise NetlistError(f"a resistor with {len(names) - 2} ends: {line.strip()}")
+        body, first, second = (n.strip('"') for n in names[1:])
+        bodies[body] = (first, second)
+    return bodies
+
+
+def fold_capacitors(capacitors, bodies):
+    """Capacitors with each body's share moved to its resistor's ends, one for each pair."""
+    total = collections.defaultdict(float)
+    for a, b, farad in capacitors:
+        for node_a, share_a in ([(e, 0.5) for e in bodies[a]] if a in bodies else [(a, 1.0)]):
+            for node_b, share_b in ([(e, 0.5) for e in bodies[b]] if b in bodies else [(b, 1.0)]):
+                if node_a != node_b:
+                    total[tuple(sorted((node_a, node_b)))] += farad * share_a * share_b
+    return [f"C{i} {a} {b} {farad:.6g}" for i, ((a, b), farad) in enumerate(total.items())]
+
+
+def merge(lines, ports, bodies=None):
+    """The merged subcircuit's lines; ports is the schematic's port order, bodies the
+    resistor bodies that resistor_bodies read."""
+    bodies = bodies or {}
+    head, ends, kept, capacitors, reached = None, False, [], [], set()
     groups = collections.OrderedDict()
     for text in joined_lines(lines):
         fields = text.split()
@@ -62,8 +102,13 @@ def merge(lines, ports):
             ends = True
         elif head is None or ends:
             raise NetlistError(f"element outside the subcircuit: {text}")
+        elif word[0] == "c":
+            if len(fields) != 4:
+                raise NetlistError(f"unreadable capacitor: {text}")
+            capacitors.append((fields[1], fields[2], value(fields[3])))
         elif word[0] == "x" and len(fields) > 5 and fields[5] in MOS:
             drain, gate, source, bulk, model = fields[1:6]
+            reached.update(fields[1:5])
             try:
                 params = dict(p.split("=", 1) for p in fields[6:])
             except ValueError:
@@ -86,6 +131,7 @@ def merge(lines, ports):
                     group["area", node] += value(params[area])
                     group["perimeter", node] += value(params[perimeter])
         else:
+            reached.update(f for f in fields[1:] if "=" not in f)
             kept.append(text)
     if head is None or not ends:
         raise NetlistError("no complete .subckt ... .ends")
@@ -103,6 +149,11 @@ def merge(lines, ports):
             f"pd={group['perimeter', first]:.6g} ps={group['perimeter', second]:.6g} pre_layout=0"
         )
     out += kept
+    folded = fold_capacitors(capacitors, bodies)
+    floating = {n for c in folded for n in c.split()[1:3]} - reached - set(head[2:])
+    if floating:
+        raise NetlistError(f"nodes that only capacitors reach: {' '.join(sorted(floating))}")
+    out += folded
     out.append(".ends " + head[1])
     return out
 
@@ -116,9 +167,9 @@ def schematic_ports(lines, name):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) != 5:
         raise SystemExit(__doc__)
-    extracted, schematic, out = argv[1:]
+    extracted, ext, schematic, out = argv[1:]
     with open(extracted) as f:
         lines = f.readlines()
     name = next((t.split()[1] for t in joined_lines(lines) if t.lower().startswith(".subckt")), None)
@@ -127,7 +178,9 @@ def main(argv):
     try:
         with open(schematic) as f:
             ports = schematic_ports(f.readlines(), name)
-        merged = merge(lines, ports)
+        with open(ext) as f:
+            bodies = resistor_bodies(f.readlines())
+        merged = merge(lines, ports, bodies)
     except NetlistError as error:
         raise SystemExit(f"{extracted}: {error}")
     with open(out, "w") as f:

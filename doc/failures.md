@@ -444,6 +444,11 @@ Each entry is a failure met while designing, with its cause and the fix taken.
   above it, or a dummy driven by a slower edge), which is a change of the architecture
   and its review. Both rows stand in signoff/pending with these figures; the binding copy
   rows, which these steps feed, are met on the extracted core.
+- Later: once the netlist that the whole driver simulates joined each gate resistor's body
+  to the resistor's ends (next entries), the bodies' 1.9 fF to b couple the resistors'
+  edges onto Cmem's bottom plate: S1's step reads +0.13 to +1.09 mV and Sbp's -0.22 to
+  -0.49 mV (ff_hot both; switches bench at the four corners). The figures above had each
+  body as a node that only capacitors reached.
 
 ## Rows that moved when the whole driver simulated the extracted core
 
@@ -513,5 +518,22 @@ of their margin:
   perimeters are summed node by node (scripts/merge_fingers.py, with its tests). The
   four-cycle bench at tt then took 6.3 minutes alone; a 5.3 us cut of it gave the same
   output current to 6e-5 of its value, and the switch bench at tt the same S1 step
-  (0.5381 against 0.5382 mV). The cascode keeps the sign-off's extraction with wire
-  resistance, whose nodes differ finger by finger.
+  (0.5381 against 0.5382 mV). Joining the resistors' bodies to their ends (the entry on
+  the stability rows below) then moved the two pedestal rows, which stay open. The
+  cascode keeps the sign-off's extraction with wire resistance, whose nodes differ finger
+  by finger.
+
+## Stability rows gave no value on the first netlist with joined fingers
+
+- Symptom: the first clean-clone run on make's extraction (commit 00bbfea) failed the five
+  phase-margin rows at every corner: "the measure fc, phc found nothing"; its run.log held
+  "singular matrix" at nodes such as xa.xs.a_7720_4186#, and the switches bench's operating
+  point needed ngspice's transient fallback.
+- Cause: Magic gives the body of each resistor segment (15 in the store cell's two gate
+  resistors) a node of its own that only capacitors reach; the stability bench has no
+  cshunt, so its operating point had no dc path to those nodes.
+- Fix: scripts/merge_fingers.py reads each body node from the resistor's device line in
+  the .ext file and splits its capacitance half to each end of that resistor, and fails on
+  any node that only capacitors still reach. The five margins then read as before within
+  0.1 degree at tt and ss_cold (54.39 degrees for pm_store_fs at ss_cold), with no
+  singular matrix or fallback.
