@@ -29,7 +29,7 @@ OTA output, the cascode gate, doubles as the compliance monitor.
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit f1eb6f9 (`signoff
+The figures below come from the clean-clone run of `.ci/run` on commit 3f80254 (`signoff
 run` on each configuration in `signoff/`, four corners, eight fixed-seed mismatch samples
 for the copy rows), which ended SIGNOFF OPEN for the driver, with only the two pedestal
 rows of the project's own in `signoff/pending`, and SIGNOFF PASS for the drawn OTA,
@@ -49,20 +49,20 @@ simulated (cells.spice of each run) hold the extracted cells.
 |---|---|---|---|---|---|
 | four cycles at tt (function_tt) | at least 4 | 4 | tt | extracted core | met |
 | four cycles at every corner (function) | at least 4 | 4 | all | extracted core | met |
-| copy error, 500 uA | 3 % | 0.48 % | ss_cold | extracted core | met |
-| copy error, 31 uA | 3 % | 1.00 % | ff_hot | extracted core | met |
-| copy error, 500 uA, 8 mismatch samples | 3 % | 0.41 % | tt | extracted core | met |
-| copy error, 31 uA, 8 mismatch samples | 3 % | 0.62 % | tt | extracted core | met |
+| copy error, 500 uA | 3 % | 0.54 % | ss_cold | extracted core | met |
+| copy error, 31 uA | 3 % | 1.35 % | ff_hot | extracted core | met |
+| copy error, 500 uA, 8 mismatch samples | 3 % | 0.45 % | tt | extracted core | met |
+| copy error, 31 uA, 8 mismatch samples | 3 % | 0.91 % | tt | extracted core | met |
 | headroom, 0.3 V against 1.5 V | 2 % | 0.055 % | ss_hot | extracted core | met |
-| headroom at 0.15 V (stretch, tt) | 2 % | 1.10 % | tt | extracted core | met |
+| headroom at 0.15 V (stretch, tt) | 2 % | 1.11 % | tt | extracted core | met |
 | flag low down to (500 uA) | 0.3 V | 0.19 V | ss_hot | extracted core | met |
 | current lost when the flag rises, 500 uA | 5 % | 1.93 % | ff_hot | extracted core | met |
 | flag low down to (31 uA) | 0.3 V | 0.093 V | ss_hot | extracted core | met |
 | current lost when the flag rises, 31 uA | 5 % | 4.66 % | ff_hot | extracted core | met |
-| output resistance, 500 uA, 1.5 V | 5 MOhm | 120.7 MOhm | ff_hot | extracted core | met (279.0 MOhm at ss_cold) |
-| output resistance (stretch, tt) | 50 MOhm | 207.9 MOhm | tt | extracted core | met |
+| output resistance, 500 uA, 1.5 V | 5 MOhm | 120.7 MOhm | ff_hot | extracted core | met (278.3 MOhm at ss_cold) |
+| output resistance (stretch, tt) | 50 MOhm | 208.0 MOhm | tt | extracted core | met |
 | storage speed, 500 uA | 1 % | 0.10 % | ss_hot | extracted core | met |
-| storage speed, 31 uA | 1 % | 0.35 % | ss_hot | extracted core | met |
+| storage speed, 31 uA | 1 % | 0.34 % | ss_hot | extracted core | met |
 | phase margin in storage, 500 uA | 50 deg | 54.4 deg | ss_cold | extracted core | met |
 | phase margin in storage, 31 uA | 50 deg | 63.9 deg | tt | extracted core | met |
 | phase margin in stimulation, 500 uA | 50 deg | 83.9 deg | ss_cold | extracted core | met |
@@ -79,22 +79,22 @@ The project's own rows:
 
 | row | limit | worst figure | where | from | status |
 |---|---|---|---|---|---|
-| copy error after 1 ms of hold, 500 uA | 3 % | 0.48 % | ss_cold | extracted core | met |
-| copy error after 1 ms of hold, 31 uA | 3 % | 2.35 % | ff_hot | extracted core | met |
+| copy error after 1 ms of hold, 500 uA | 3 % | 0.54 % | ss_cold | extracted core | met |
+| copy error after 1 ms of hold, 31 uA | 3 % | 2.71 % | ff_hot | extracted core | met |
 | droop of the store cell alone, 31 uA | 2 %/ms | 1.39 %/ms | ff_hot | extracted store | met |
 | flag into the 3 kohm test load | low | low | all | extracted core | met |
 | flag into the 12 kohm test load | high | high | all | extracted core | met |
 | switch states and order, logic as transistors | 0 errors | 0 | all | extracted core, logic as kit transistors | met |
-| stored 500 uA at the load, logic as transistors | 3 % | 0.49 % | ss_cold | extracted core, logic as kit transistors | met |
+| stored 500 uA at the load, logic as transistors | 3 % | 0.55 % | ss_cold | extracted core, logic as kit transistors | met |
 | inner loop phase margin | 65 deg | 80.4 deg | ss_cold | extracted core | met |
 | S1 on-resistance | 500 ohm | 444 ohm | ss_hot | extracted store | met |
 | Sdac on-resistance | 500 ohm | 343 ohm | ss_hot | extracted cascode | met |
 | S2 on-resistance | 80 ohm | 76.5 ohm | ss_hot | extracted cascode | met |
-| step on g from S1, 31 uA | 0.35 mV | 0.86 mV | ff_hot | extracted store | missed (pending; doc/failures.md) |
-| step on g from Sbp, 31 uA | 0.2 mV | -0.60 mV | ff_hot | extracted store | missed (pending; doc/failures.md) |
+| step on g from S1, 31 uA | 0.35 mV | 1.09 mV | ff_hot | extracted store | missed (pending; doc/failures.md) |
+| step on g from Sbp, 31 uA | 0.2 mV | -0.49 mV | ff_hot | extracted store | missed (pending; doc/failures.md) |
 | flag trip below vdd | 0.75 to 1.25 V | 1.10 to 1.19 V | all | schematic flag detector | met |
 | flag supply current | 2 uA | 1.29 uA | ff_hot | schematic flag detector | met |
-| output resistance fitted to the model | 80 MOhm | 120.8 MOhm | ff_hot | model fit to extracted core | met |
+| output resistance fitted to the model | 80 MOhm | 120.6 MOhm | ff_hot | model fit to extracted core | met |
 | self-test around the model (done, pass) | 1, 1 | 1, 1 | all | model, logic event-driven | met |
 | self-test on the transistors (done, pass) | 1, 1 | 1, 1 | all | extracted core, logic event-driven | met |
 | OTA DC gain into the cascode | 66 dB | 81.0 dB | ff_hot | extracted OTA | met |
@@ -114,17 +114,17 @@ DRC and LVS clean; `doc/layout.png` shows them. The logic (self-test and phase g
 routes in a 140 x 140 um block of the stock flow (doc/flow.md). The datasheet is
 `doc/datasheet.md`.
 
-A clean-clone `.ci/run` of commit a9ab144, which gave the same figures, took 25.1 minutes
-on 8 cores, 20.7 of them in the driver's rows and 3.7 in its planted faults (the run of
-f1eb6f9 shared the machine with other simulations and took 31.9). In that run the longest
-benches at one corner, beside seven others, were cycles 7.8 to 10.7 minutes, settle 6.0 to
-8.3, the self-test on the transistors about 4, the logic's OpenROAD flow 3.7 (synthesis to
-the final timing check, on the cores it shared), and the model bench, the copy bench and
-its mismatch samples, compliance, rout and hold 1.5 to 2 each. Alone, the four-cycle bench
-takes about 4 minutes at a corner. Later clean-clone runs on the same machine were slower:
-5d26d47 took 28.3 minutes, and 112c65e, which adds a fifth planted fault, took 33.1 minutes,
-3.1 over the aim, with 229 CPU-minutes against 157 for a9ab144 and every bench slower by a
-quarter to a half.
+That clean-clone `.ci/run` of 3f80254 exited 0 in 20.2 minutes on 8 cores: 16.6 of them
+in the driver's rows, 2.7 in its planted faults, the rest in the build, the tests and the
+three cell configurations. Its benches at one corner, beside seven others, took: cycles 6.6
+to 8.4 minutes and settle 5.2 to 6.6, both over the aim of 5 minutes a corner; the
+self-test on the transistors 3.3 to 3.8; the logic's OpenROAD flow 3.3 on two cores; the
+logic-as-transistors bench about 2; the copy bench and each mismatch sample, rout, hold,
+compliance and the model bench 1.1 to 1.7; the rest under 1.3. The driver's bench runs
+summed to 129 CPU-minutes (the times of their run folders), against 212 by the same count
+in the run of 112c65e, which took 33.1 minutes: there the store cell and the OTA were the
+sign-off's own extraction, one device a finger (doc/failures.md). Alone on the machine the
+four-cycle bench takes 6.3 minutes at tt.
 
 ## Operation
 
@@ -148,11 +148,11 @@ domain; `store` and `stim` pass through two-flop synchronisers.
   a new storage.
 - A stored value is used within 1.1 ms of its sample instant (1 ms of hold and 100 us of
   stimulation), the case that the bench `hold` simulates with x left floating. At ff_hot
-  the 31 uA code meets 3 % up to about 1.45 ms of hold on the extracted core (2.97 % with
-  1.45 ms and 3.04 % with 1.5 ms, in hand runs of the hold deck with its hold lengthened,
-  `signoff sim` at ff_hot), or about 1.2 ms with the 0.37 % noise estimate of
-  `doc/noise.md` added; the droop is about 1.4 % a millisecond there and far less at the
-  other corners.
+  the 31 uA code meets 3 % up to about 1.2 ms of hold on the extracted core (2.71 % with
+  1 ms in the hold bench, 2.98 % with 1.2 ms and 3.05 % with 1.25 ms in hand runs of its
+  ff_hot deck with the hold lengthened), or about 0.95 ms with the 0.37 % noise estimate
+  of `doc/noise.md` added, which 1 ms of hold then misses by 0.08 %; the droop is about
+  1.4 % a millisecond there and far less at the other corners.
 - `flag` is meaningful in STIM only, after 1.5 us of blanking. At ff_hot a full-scale
   pulse into 12 kohm with 20 pF raises it 1.07 us after S2 closes, because vc slews about
   2.4 V/us up to the trip once the output has fallen (selftest_tr bench).

@@ -537,3 +537,19 @@ of their margin:
   any node that only capacitors still reach. The five margins then read as before within
   0.1 degree at tt and ss_cold (54.39 degrees for pm_store_fs at ss_cold), with no
   singular matrix or fallback.
+
+## Rows that moved with the resistor bodies joined to their ends
+
+The clean-clone run of 3f80254 (store cell and OTA from make's extraction, bodies joined)
+against that of 112c65e (the sign-off's extraction, each body a node of its own). Rows that
+moved by more than a fifth of their margin:
+
+- hold_low: 2.35 to 2.71 % at ff_hot, against 3 %. Cause: the two gate resistors' bodies
+  lie beside b, Cmem's bottom plate (1.9 fF), and now carry the resistors' edges onto it,
+  so S1's step on g grew from +0.86 to +1.09 mV at ff_hot (pedestal_s1, open); copy_low
+  moved with it, 1.00 to 1.35 %, a sixth of its margin. The droop did not move (1.39 %/ms).
+  The longest hold that meets 3 % at ff_hot fell from about 1.45 ms to about 1.2 ms (hand
+  runs: 2.98 % at 1.2 ms, 3.05 % at 1.25 ms). No fix in this landing: the row is met, and
+  the cause is the same geometry that keeps the pedestal rows open.
+- pedestal_s1 and pedestal_sbp, both open: +0.86 to +1.09 mV and -0.60 to -0.49 mV at
+  ff_hot.

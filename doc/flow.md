@@ -76,7 +76,8 @@ must equal its metric) and the count on the final layout.
 ## Results
 
 The clean-clone run of `.ci/run` on commit f1eb6f9 (bench flow of signoff/rubis.toml), with
-rubis_logic as top. The figures are from the routed and extracted layout.
+rubis_logic as top; that of 3f80254, with the flow on two cores, gave the same figures. The
+figures are from the routed and extracted layout.
 
 | figure | value | binding path |
 |---|---|---|
