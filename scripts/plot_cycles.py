@@ -54,7 +54,7 @@ def main(data_path, image_path):
     zoom_voltage.legend(loc="upper left", fontsize=8)
     zoom_voltage.grid(True, alpha=0.3)
 
-    figure.suptitle("RUBIS, four cycles at tt (schematic)")
+    figure.suptitle("RUBIS, four cycles at tt (extracted core, logic event-driven)")
     figure.tight_layout()
     figure.savefig(image_path, dpi=80)
 
