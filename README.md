@@ -124,7 +124,7 @@ compliance and the model bench 1.1 to 1.7; the rest under 1.3. The driver's benc
 summed to 129 CPU-minutes (the times of their run folders), against 212 by the same count
 in the run of 112c65e, which took 33.1 minutes: there the store cell and the OTA were the
 sign-off's own extraction, one device a finger (doc/failures.md). Alone on the machine the
-four-cycle bench takes 6.3 minutes at tt.
+four-cycle bench takes 6.2 minutes at tt.
 
 ## Operation
 
@@ -174,8 +174,9 @@ Icarus Verilog, Magic, Netgen, KLayout, the IHP SG13G2 kit under `PDK_ROOT` (def
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing
 item stands in `signoff/pending`.
 
-Run the four-cycle job at typical and plot it to `doc/cycles_tt.png` (its simulation took
-6.3 minutes alone on the 8-core machine of the CI runs below):
+Run the four-cycle job at typical and plot it to `doc/cycles_tt.png` (its simulation,
+`signoff sim` of commit cc8a46a alone on the 8-core machine of the CI run above, took 6.2
+minutes, over the aim of 5):
 
     make cycles
 
