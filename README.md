@@ -126,6 +126,15 @@ in the run of 112c65e, which took 33.1 minutes: there the store cell and the OTA
 sign-off's own extraction, one device a finger (doc/failures.md). Alone on the machine the
 four-cycle bench takes 6.2 minutes at tt.
 
+A later clean-clone `.ci/run` of 60e9685 (the same circuits and benches as 3f80254, with
+only documents changed) on another 8-core machine exited 0 in 14.7 minutes with the same
+verdicts and the same figures, the output resistance apart, which moved by at most 0.2 %
+(278.8 MOhm at ss_cold). There the driver's rows took 11.6 minutes and its faults 2.2; at
+one corner, beside seven others, cycles took 4.4 to 5.8 minutes (ss_cold the only one over
+5) and settle 3.6 to 4.8; the driver's bench runs summed to 90 CPU-minutes. `make cycles`
+alone on that machine, simulation and plot, took 4.8 minutes. Bench times follow the
+machine: the aim of 5 minutes a corner is met there by every bench but cycles at ss_cold.
+
 ## Operation
 
 The channel is driven by `clk` (20 MHz), `rst_n`, `store` and `stim` from the 1.2 V
@@ -176,7 +185,7 @@ item stands in `signoff/pending`.
 
 Run the four-cycle job at typical and plot it to `doc/cycles_tt.png` (its simulation,
 `signoff sim` of commit cc8a46a alone on the 8-core machine of the CI run above, took 6.2
-minutes, over the aim of 5):
+minutes, over the aim of 5; the whole target on the machine of the run of 60e9685, 4.8):
 
     make cycles
 
