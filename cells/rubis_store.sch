@@ -43,7 +43,7 @@ C {lab_pin.sym} 20 220 0 1 {name=l15 lab=g}
 C {lab_pin.sym} -20 250 0 0 {name=l16 lab=gnb}
 C {lab_pin.sym} 20 280 0 1 {name=l17 lab=m}
 C {lab_pin.sym} 20 250 0 1 {name=l18 lab=vss}
-T {W 32: its overlap balances s1bp and the dummy (pedestal -0.24 .. +0.11 mV over corners); nmos leaks 0.002 pA/um into g} 40 290 0 0 0.2 0.2 {}
+T {W 32: its overlap balances s1bp and the dummy (pedestal -0.57 .. +0.11 mV over corners, extracted); nmos leaks 0.002 pA/um into g} 40 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=S1BP w=40u l=0.45u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 280 0 1 {name=l19 lab=g}
 C {lab_pin.sym} 280 250 0 0 {name=l20 lab=gpb}
@@ -102,24 +102,24 @@ C {lab_pin.sym} 1220 780 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1220 750 0 1 {name=l90 lab=vss}
 T {gna = not gpa; weak pull-down keeps s1an's edge slow} 40 790 0 0 0.2 0.2 {}
 T {gate resistors: rppd over an n-well at vdd, so that their body never lies 3 V below them} 0 820 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=Dn w=2u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=Dn w=4.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 720 0 1 {name=l45 lab=g}
 C {lab_pin.sym} 280 750 0 0 {name=l46 lab=gpa}
 C {lab_pin.sym} 320 780 0 1 {name=l47 lab=g}
 C {lab_pin.sym} 320 750 0 1 {name=l48 lab=vss}
-T {shorted dummy on g, closes after s1b is off; trimmed with s1bn from the simulated pedestal at 31 uA} 340 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 750 0 0 {name=Sbp w=8u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {shorted dummy on g, closes after s1b is off; W 4.6 trimmed with s1bn from the pedestal at 31 uA on the shielded, extracted cell} 340 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 750 0 0 {name=Sbp w=12u l=0.45u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 720 0 1 {name=l49 lab=b}
 C {lab_pin.sym} 580 750 0 0 {name=l50 lab=bg}
 C {lab_pin.sym} 620 780 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 620 750 0 1 {name=l52 lab=vss}
-T {ron 240 ohm at ss_hot} 640 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 750 0 0 {name=Sbpdummy w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {W 12: more channel charge against the dummy's (pedestal_sbp -0.01 .. -0.13 mV, extracted); ron about 160 ohm at ss_hot, scaled from 240 at W 8} 640 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 750 0 0 {name=Sbpdummy w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 720 0 1 {name=l53 lab=b}
 C {lab_pin.sym} 880 750 0 0 {name=l54 lab=bd}
 C {lab_pin.sym} 920 780 0 1 {name=l55 lab=b}
 C {lab_pin.sym} 920 750 0 1 {name=l56 lab=vss}
-T {takes from b the charge the slow edge leaves there; trimmed on the extracted cell, where the wiring of bd adds 2.2 fF to b: 1 um on the schematic gave -0.08 to +0.11 mV, 0.5 um drawn gives -0.29 to -0.60 mV (pedestal_sbp, open)} 940 790 0 0 0.2 0.2 {}
+T {takes from b the charge the slow edge leaves there; W 0.3 trimmed on the shielded, extracted cell, where the wiring of bd adds 1.15 fF to b} 940 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=Rbg model=rppd w=0.5e-6 l=240e-6 body=vdd m=1 b=0 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 1 {name=l57 lab=p_bp}
 C {lab_pin.sym} 0 1030 0 1 {name=l58 lab=bg}

@@ -129,10 +129,11 @@ each by a reviewer who had only the specification and the changed plan.
      - Bench testload stores full scale and stimulates into each test load at every
        corner, requiring the flag low and then high. The self-test sequencer runs against
        the compiled Verilog-A model (co-simulation, bench selftest) and against the
-       transistors (bench selftest_tr), and the planted fault selftest_loads_swapped
-       swaps the two enables in the model's bench, which must then report no pass.
+       transistors (bench selftest_tr). The planted fault selftest_loads_swapped swaps
+       the sequencer's two load enables in rtl/rubis_selftest.sv (D7), and the logic
+       bench, which checks which load each test step turns on, must then fail.
      - rows testload_low_flag, testload_high_flag (bench testload), selftest_model,
-       selftest_transistors (every corner); fault selftest_loads_swapped
+       selftest_transistors (every corner), logic_bench; fault selftest_loads_swapped
      - yes
    * - C3
      - HOLD has no time limit, while droop was budgeted for 100 us: the first of many

@@ -132,12 +132,12 @@ set gap 2.2
 set x [mos S1AN n 5 0.45 24 0.0 $yn]
 set x [mos S1BN n 4 0.45 8 [expr {$x + $gap}] $yn]
 set xs1b [lindex [dict get $dev S1BN] 0 0]
-set x [mos Dn n 2 0.45 1 [expr {$x + $gap}] $yn]
+set x [mos Dn n 4.6 0.45 1 [expr {$x + $gap}] $yn]
 set x [mos DM1a n 6 0.6 1 [expr {$x + $gap}] $yn]
 set x [mos M1 n 6 0.6 6 [expr {$x + 1.4}] $yn]
 set x [mos DM1b n 6 0.6 1 [expr {$x + 1.4}] $yn]
-set x [mos Sbp n 4 0.45 2 [expr {$x + $gap}] $yn]
-set x [mos Sbpdummy n 0.5 0.45 1 [expr {$x + $gap}] $yn]
+set x [mos Sbp n 6 0.45 2 [expr {$x + $gap}] $yn]
+set x [mos Sbpdummy n 0.3 0.45 1 [expr {$x + $gap}] $yn]
 set x [mos Dgn n 2 0.45 1 [expr {$x + $gap}] $yn]
 set x [mos MIN n 1 0.45 1 [expr {$x + $gap}] $yn]
 set x [mos MAN n 2 0.45 1 [expr {$x + $gap}] $yn]
@@ -161,10 +161,13 @@ strap S1BN d m -3.4 [strip S1AN 24]; gate S1BN gnb
 wire Dn d g; wire Dn s g; gate Dn gpa
 strap S1BN s g -1.0 {}
 rect m2 [lindex [strips S1BN s] end] -1.15 [strip Dn 0] -0.85
+via via1 [strip Dn 0] -1.0
 wire M1 d d; wire M1 s vss; set xgm1 [gate M1 g]
 wire Sbp d b; wire Sbp s vss; gate Sbp bg
 # the dummy's b strips strapped to Sbp's, so that no b column runs beside its gate column
-strap Sbpdummy d b -0.30 [concat [strips Sbpdummy s] [strip Sbp 2]]; gate Sbpdummy bd
+# the strap runs under the diffusion, as far from the dummy's gate head as the tap allows
+foreach xb [concat [strips Sbpdummy d] [strips Sbpdummy s]] { rect m1 [expr {$xb - 0.13}] -1.05 [expr {$xb + 0.13}] -0.23 }
+strap Sbpdummy d b -0.90 [concat [strips Sbpdummy s] [strip Sbp 2]]; gate Sbpdummy bd
 wire Dgn d bd; wire Dgn s vss; gate Dgn bg
 wire MIN d gpb; wire MIN s vss; gate MIN gnb
 wire MAN d gpa; wire MAN s vss; gate MAN gnb
@@ -271,6 +274,25 @@ box values ${xc0}um ${yc1}um ${xc0}um ${yc1}um
 magic::gencell sg13g2::cap_cmim Cmemb w 77.5 l 38.75 wmax 80 lmax 80 doports 0
 rect m5 $xc0 [expr {$yc1 - 0.6}] [expr {$xc0 + 78.7}] [expr {$yc1 + 0.1}]
 rect m6 [expr {$xc0 + 0.8}] [expr {$yc1 - 1.5}] [expr {$xc0 + 10.0}] [expr {$yc1 + 1.0}]
+# m4 plane on vss under the whole of cmem, so that its bottom plate b faces a quiet net and
+# not the switch gates and m below it (about 90 fF of b's 105 fF came through the plate).
+# Three strips under 30 um wide (wider metal needs slits), joined along the bottom; a slot
+# 1 um either side of the g link, which leaves on m4 through it
+set xsh0 $xc0
+set xsh1 [expr {$xc0 + 78.7}]
+set ysh0 $yc0
+set ysh1 [expr {$yc1 + $ycap}]
+set slit 0.6
+set wstrip [expr {($xsh1 - $xsh0 - 2 * $slit) / 3.0}]
+for {set i 0} {$i < 3} {incr i} {
+    set xl [expr {$xsh0 + $i * ($wstrip + $slit)}]
+    rect m4 $xl $ysh0 [expr {$xl + $wstrip}] $ysh1
+}
+rect m4 $xsh0 $ysh0 $xsh1 [expr {$ysh0 + 1.0}]
+box values [expr {$xgm1 - 1.2}]um [expr {$ysh0 - 0.1}]um [expr {$xgm1 + 1.2}]um 2.0um
+erase m4
+foreach y {-6.5 -5.0 -3.5 -2.0} { via via3 -1.6 $y }
+
 set ylink [expr {$yc0 - 2.5}]
 rect m6 [expr {$xgm1 - 0.82}] [expr {$ylink - 0.7}] [expr {$xgm1 + 0.82}] [expr {$yc0 + 2.0}]
 rect m5 [expr {$xgm1 - 0.45}] [expr {$ylink - 0.45}] [expr {$xgm1 + 0.45}] [expr {$ylink + 0.45}]

@@ -553,3 +553,30 @@ moved by more than a fifth of their margin:
   the cause is the same geometry that keeps the pedestal rows open.
 - pedestal_s1 and pedestal_sbp, both open: +0.86 to +1.09 mV and -0.60 to -0.49 mV at
   ff_hot.
+
+## Pedestals on the shielded store cell
+
+- Symptom: with the Metal4 plane on vss drawn under the whole of Cmem (review D11), S1's
+  step on g went from +0.13 to +1.09 mV to -1.27 mV (tt) and -1.67 mV (ff_hot), and Sbp's
+  from -0.22 to -0.49 mV to -0.42 and -0.55 mV (switches bench, extracted store cell).
+- Cause: the plane took b's coupling to the switching nets below the plate from about
+  25 fF to under 3 fF (m 6.9 to 0.1 fF, x 4.1 to 0, gnb 3.9 to 0.1, gna 2.9 to 0.2, bg 2.7
+  to 0.7, gpa 2.6 to 0.1, bd 2.2 to 1.4), and gave b 441 fF to vss. The trims of the three
+  earlier attempts had been balanced against those couplings. While b floats, g now sees
+  Cmem in series with b's 441 fF (about 0.42 pF) in place of about 0.05 pF, so a larger
+  share of S1b's channel charge stays on g.
+- Attempt 1: the diode Dn on g from 2 to 4 um, the dummy on b from 0.5 to 0.3 um. S1's
+  step -0.27 to -0.54 mV (ss_cold), Sbp's -0.21 to -0.40 mV (ff_hot), at tt, ss_cold and
+  ff_hot. The 4 um Dn no longer met S1b's g strap at its via row, which left S1b's g side
+  open in LVS until a via was added on Dn's strip at the strap.
+- Attempt 2: Dn 4.6 um, and the dummy's b strap moved under its diffusion, away from its
+  gate head (bd to b 1.38 to 1.15 fF). S1's step -0.33 to +0.14 mV, Sbp's -0.15 to
+  -0.31 mV.
+- Attempt 3: Sbp from 8 to 12 um, so that more of its channel charge answers the dummy's.
+  Sbp's step -0.009 to -0.134 mV at the four corners: pedestal_sbp is met. S1's step
+  -0.57 (ss_hot), -0.35 (ss_cold), +0.006 (tt) and +0.11 mV (ff_hot).
+- Left open: pedestal_s1 spreads 0.68 mV over the corners against a window of 0.70 mV.
+  Dn is an NMOS whose charge grows with the supply and the fast process, while what it
+  answers is mostly S1b's p half, whose hole charge falls at the slow corner: a larger Dn
+  moves ff_hot out as fast as it brings ss_hot in. The row stays in signoff/pending with
+  these figures.
