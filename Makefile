@@ -3,7 +3,7 @@ export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := rubis_store rubis_cascode rubis_ota rubis_vdn rubis_flag rubis_ls rubis_testload
+CELLS := rubis_store rubis_cascode rubis_ota rubis_vdn rubis_flag rubis_ls rubis_testload rubis_trickle
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

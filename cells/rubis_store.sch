@@ -12,6 +12,7 @@ C {ipin.sym} -200 160 0 0 {name=p5 lab=p_bp}
 C {ipin.sym} -200 200 0 0 {name=p6 lab=p_bp_b}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=vss}
+C {iopin.sym} -200 320 0 0 {name=p9 lab=vf}
 T {g: 0.6 (ff_hot, 31 uA) .. 1.9 V (ss_hot, 500 uA)} -200 400 0 0 0.25 0.25 {}
 T {m: g + 0.62 (ff_hot) .. 0.80 V (ss_cold) in hold and stim} -200 440 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=36u l=0.6u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -61,9 +62,9 @@ T {follower: m = g + 0.6 .. 0.8 V, inside the window where s1b is off both ways}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=MCS w=0.5u l=25u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 280 0 1 {name=l27 lab=m}
 C {lab_pin.sym} 880 250 0 0 {name=l28 lab=gna}
-C {lab_pin.sym} 920 220 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 920 220 0 1 {name=l29 lab=vf}
 C {lab_pin.sym} 920 250 0 1 {name=l30 lab=vdd}
-T {W/L 0.02: 1 .. 2 uA, off in store; m back within 150 ns of s1a opening} 940 290 0 0 0.2 0.2 {}
+T {W/L 0.02: 1 .. 2 uA from vf, off in store; m back within 150 ns of s1a opening; asleep vf passes only a trickle (rubis_trickle)} 940 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MIP w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l31 lab=gpb}
 C {lab_pin.sym} -20 500 0 0 {name=l32 lab=gnb}

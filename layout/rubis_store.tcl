@@ -57,7 +57,7 @@ proc strips {name which} {
 # g is lowest, with vss beside it, so that no switching net runs along it; b has vss and d
 # beside it, not bd, whose rise while b floats would couple onto the held value. Columns from
 # the two rows at the same x short where their spans meet: keep them 0.62 um apart.
-set buses {g vss b d bd gpb gna gpa m x p_smp_b p_bp_b vdd gnb bg}
+set buses {g vss b d bd gpb gna gpa m x p_smp_b p_bp_b vdd gnb bg vf}
 set ybus0 1.2
 proc ybus {net} {
     global buses ybus0
@@ -237,7 +237,7 @@ mos MBP p 2 0.45 1 63.73 $yp
 set xvend [mos Dgp p 0.5 2 1 66.16 $yp]
 set x [mos MF p 2 0.45 1 [expr {$xvend + 4.5}] $yp]
 set xmend [mos MIP p 1 0.45 1 [expr {$x + $gap}] $yp]
-wire MCS d m; wire MCS s vdd; gate MCS gna
+wire MCS d m; wire MCS s vf; gate MCS gna
 wire MAP d gpa; wire MAP s p_smp_b; gate MAP gnb
 wire MBP d gna; wire MBP s vdd; gate MBP gpa
 wire Dgp d bd; wire Dgp s p_bp_b; gate Dgp bg
@@ -317,7 +317,7 @@ dict for {net xs} $reach {
     rect m2 [expr {min([tcl::mathfunc::min {*}$xs], [tcl::mathfunc::max {*}$xs] - 0.6) - 0.15}] [expr {$yb - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$yb + 0.15}]
 }
-foreach net {x d p_smp_b p_bp_b} {
+foreach net {x d p_smp_b p_bp_b vf} {
     set xl [tcl::mathfunc::min {*}[dict get $reach $net]]
     set yb [ybus $net]
     pin $net m2 [expr {$xl - 0.15}] [expr {$yb - 0.15}] [expr {$xl + 0.15}] [expr {$yb + 0.15}]

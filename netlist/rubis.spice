@@ -6,19 +6,21 @@
 .subckt rubis_top vdd vdd_lv vss out dac ibias clk rst_n store stim tl_lo tl_hi test_start
 + flag dac_fs test_done test_pass
 xlogic clk rst_n store stim tl_lo tl_hi test_start flag p_smp_lv p_bp_lv p_dac_lv p_out_lv
-+ p_park_lv tl_lo_o tl_hi_o dac_fs test_done test_pass vdd_lv vss rubis_logic
++ p_park_lv p_wake_lv tl_lo_o tl_hi_o dac_fs test_done test_pass vdd_lv vss rubis_logic
 xcore vdd vdd_lv vss out dac ibias tl_lo_o tl_hi_o flag p_smp_lv p_bp_lv p_dac_lv p_out_lv
-+ p_park_lv rubis_core
++ p_park_lv p_wake_lv rubis_core
 .ends rubis_top
 
 
 .subckt rubis vdd vdd_lv vss out dac ibias clk rst_n store stim tl_lo tl_hi flag
-xphase clk rst_n store stim p_smp_lv p_bp_lv p_dac_lv p_out_lv p_park_lv vdd_lv vss rubis_phase
-xcore vdd vdd_lv vss out dac ibias tl_lo tl_hi flag p_smp_lv p_bp_lv p_dac_lv p_out_lv p_park_lv rubis_core
+xphase clk rst_n store stim p_smp_lv p_bp_lv p_dac_lv p_out_lv p_park_lv p_wake_lv vdd_lv vss rubis_phase
+xcore vdd vdd_lv vss out dac ibias tl_lo tl_hi flag p_smp_lv p_bp_lv p_dac_lv p_out_lv p_park_lv p_wake_lv
++ rubis_core
 .ends rubis
 
 * everything but the phase logic; benches with several channels run their logic together
 .subckt rubis_core vdd vdd_lv vss out dac ibias tl_lo tl_hi flag p_smp_lv p_bp_lv p_dac_lv p_out_lv p_park_lv
++ p_wake_lv
 
 * level shifters to vdd
 xls_smp p_smp_lv p_smp p_smp_b vdd vdd_lv vss rubis_ls
@@ -26,13 +28,15 @@ xls_bp p_bp_lv p_bp p_bp_b vdd vdd_lv vss rubis_ls
 xls_dac p_dac_lv p_dac p_dac_b vdd vdd_lv vss rubis_ls
 xls_out p_out_lv p_out p_out_b vdd vdd_lv vss rubis_ls
 xls_park p_park_lv p_park p_park_b vdd vdd_lv vss rubis_ls
+xls_wake p_wake_lv p_wake p_wake_b vdd vdd_lv vss rubis_ls
 xls_lo tl_lo en_lo en_lo_b vdd vdd_lv vss rubis_ls
 xls_hi tl_hi en_hi en_hi_b vdd vdd_lv vss rubis_ls
 
 * bias and regulation loop
-xvdn ibias vdn ib_ota vdd vss rubis_vdn
+xvdn ibias vdn ib_ota vdd vss p_wake p_wake_b rubis_vdn
 xota vdn d vc ib_ota vdd vss rubis_ota
-xstore x d p_smp p_smp_b p_bp p_bp_b vdd vss rubis_store
+xstore x d p_smp p_smp_b p_bp p_bp_b vdd vss vf rubis_store
+xtrickle vf p_wake_b vdd vss rubis_trickle
 xcascode x d vc out dac p_out p_dac p_dac_b p_park vdd vss rubis_cascode
 
 * wiring between the drawn cells and to the pad, which no layout draws yet: estimates for
