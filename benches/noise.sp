@@ -4,10 +4,10 @@ rubis output current noise at 31 uA in storage and stimulation, an estimate from
 .option sparse
 
 * core
-xs x d p_smp p_smp_b p_bp p_bp_b vdd 0 rubis_store
+xs x d p_smp p_smp_b p_bp p_bp_b vdd 0 vdd rubis_store
 xc x d vc out dac p_out p_dac p_dac_b p_park vdd 0 rubis_cascode
 xo vdn d vc ib vdd 0 rubis_ota
-xv ibias vdn ib vdd 0 rubis_vdn
+xv ibias vdn ib vdd 0 vdd 0 rubis_vdn
 
 * bias: 1 uA from a pmos mirror
 xpbref bref bref vdd vdd sg13_hv_pmos w=4u l=4u ng=1

@@ -2,10 +2,10 @@ rubis output resistance split into its terms: 500 uA stored, out at 1.5 V, small
 .option method=gear reltol=1e-4
 
 * one core with its bench sources
-xs x d p_smp p_smp_b p_bp p_bp_b vdd 0 rubis_store
+xs x d p_smp p_smp_b p_bp p_bp_b vdd 0 vdd rubis_store
 xc x d vc out dac p_out p_dac p_dac_b p_park vdd 0 rubis_cascode
 xo vdn d vc ib vdd 0 rubis_ota
-xv ibias vdn ib vdd 0 rubis_vdn
+xv ibias vdn ib vdd 0 vdd 0 rubis_vdn
 * wiring between the cells and to the pad, as in rubis_core (netlist/rubis.spice)
 cwx x 0 20f
 cwd d 0 20f

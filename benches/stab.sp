@@ -4,10 +4,10 @@ rubis loop stability by middlebrook double injection
 * one core with its bench sources; vca/vcb break vc (ota side, cascode side),
 * xc/xs break x (cascode side, store side), dref is the dac mirror's reference
 .subckt loop vca vcb xc xs out dref p_smp p_smp_b p_bp p_bp_b p_dac p_dac_b p_out p_park vdd
-xs xs d p_smp p_smp_b p_bp p_bp_b vdd 0 rubis_store
+xs xs d p_smp p_smp_b p_bp p_bp_b vdd 0 vdd rubis_store
 xc xc d vcb out dac p_out p_dac p_dac_b p_park vdd 0 rubis_cascode
 xo vdn d vca ib vdd 0 rubis_ota
-xv ibias vdn ib vdd 0 rubis_vdn
+xv ibias vdn ib vdd 0 vdd 0 rubis_vdn
 * wiring between the cells and to the pad, as in rubis_core (netlist/rubis.spice); the x
 * and vc wires split across the breaks
 cwxs xs 0 10f

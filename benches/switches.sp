@@ -6,7 +6,7 @@ von on 0 {vdd}
 voff off 0 0
 
 * s1 and sbp: x swept, 10 uA out of g, 100 uA into b
-xs1 xr dr on off on off vdd 0 rubis_store
+xs1 xr dr on off on off vdd 0 vdd rubis_store
 vxr xr 0 1
 vdr dr 0 0.08
 itestg xs1.g 0 10u
@@ -28,10 +28,10 @@ vdd2 dd2 0 0.08
 
 * pedestal: the core stores 31 uA from a pmos mirror with 2 pF of line;
 * sbp off 200n, s1 off 250n, sdac off and park on 300n, sbp on 350n
-xs2 xp dp smp smpb bp bpb vdd 0 rubis_store
+xs2 xp dp smp smpb bp bpb vdd 0 vdd rubis_store
 xc3 xp dp vcp outp dacp offg dacg dacbg park vdd 0 rubis_cascode
 xo3 vdnp dp vcp ibp vdd 0 rubis_ota
-xv3 ibiasp vdnp ibp vdd 0 rubis_vdn
+xv3 ibiasp vdnp ibp vdd 0 vdd 0 rubis_vdn
 xpbref bref bref vdd vdd sg13_hv_pmos w=4u l=4u ng=1
 ibref bref 0 1u
 xpbias ibiasp bref vdd vdd sg13_hv_pmos w=4u l=4u ng=1
