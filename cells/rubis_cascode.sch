@@ -21,12 +21,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vc}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=d}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {W/L 60: vc 1.4 V at vds 140 mV, 500 uA, ss_hot} 40 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=S2 w=32u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=S2 w=36u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=p_out}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=x}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {ron 70 ohm at out 0.3 V, ss_hot} 340 40 0 0 0.2 0.2 {}
+T {W 36: ron under 72 ohm (90 % of 80) at ss_hot with the drawn wiring} 340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=SdacN w=40u l=0.45u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=dac}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=p_dac}

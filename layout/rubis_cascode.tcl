@@ -91,7 +91,7 @@ mos Mpark n 2 0.45 1 1.0 $y
 mos DM3a n 6 0.8 1 3.3 $y
 mos M3 n 6 0.8 8 9.71 $y
 mos DM3b n 6 0.8 1 16.12 $y
-mos S2 n 4 0.45 8 21.33 $y
+mos S2 n 4.5 0.45 8 21.33 $y
 mos SdacN n 5 0.45 8 29.27 $y
 set ytap -8.0
 set ymid [expr {$ytap + 0.5}]
