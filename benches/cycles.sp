@@ -49,38 +49,36 @@ rload_b vdd out_b 4k
 .option cshunt=1e-15
 
 * one clock for both channels, as in an array, stopped in every steady phase: 20 MHz bursts
-* around each change of either channel, through a kit inverter, so it rests high and rises
-* 25 ns after each source pulse starts
+* around each change of either channel and through each wake, through a kit inverter, so it
+* rests high and rises 25 ns after each source pulse starts
 vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
-vclk2 clk2 clk1 pulse(0 {vdd_lv} 3.35u 1n 1n 24n 50n 4)
-vclk3 clk3 clk2 pulse(0 {vdd_lv} 3.85u 1n 1n 24n 50n 8)
-vclk4 clk4 clk3 pulse(0 {vdd_lv} 4.55u 1n 1n 24n 50n 6)
-vclk5 clk5 clk4 pulse(0 {vdd_lv} 5.05u 1n 1n 24n 50n 3)
-vclk6 clk6 clk5 pulse(0 {vdd_lv} 105.05u 1n 1n 24n 50n 3)
-vclk7 clk7 clk6 pulse(0 {vdd_lv} 107.35u 1n 1n 24n 50n 4)
-vclk8 clk8 clk7 pulse(0 {vdd_lv} 107.85u 1n 1n 24n 50n 8)
-vclk9 clk9 clk8 pulse(0 {vdd_lv} 108.55u 1n 1n 24n 50n 6)
-vclk10 clk10 clk9 pulse(0 {vdd_lv} 109.05u 1n 1n 24n 50n 3)
-vclk11 clk11 clk10 pulse(0 {vdd_lv} 209.05u 1n 1n 24n 50n 3)
-vclk12 clk12 clk11 pulse(0 {vdd_lv} 211.35u 1n 1n 24n 50n 4)
-vclk13 clk13 clk12 pulse(0 {vdd_lv} 211.85u 1n 1n 24n 50n 8)
-vclk14 clk14 clk13 pulse(0 {vdd_lv} 212.55u 1n 1n 24n 50n 6)
-vclk15 clk15 clk14 pulse(0 {vdd_lv} 213.05u 1n 1n 24n 50n 3)
-vclk16 clk16 clk15 pulse(0 {vdd_lv} 313.05u 1n 1n 24n 50n 3)
-vclk17 clk17 clk16 pulse(0 {vdd_lv} 315.35u 1n 1n 24n 50n 4)
-vclk18 clk18 clk17 pulse(0 {vdd_lv} 315.85u 1n 1n 24n 50n 8)
-vclk19 clk19 clk18 pulse(0 {vdd_lv} 316.55u 1n 1n 24n 50n 6)
-vclk20 clk20 clk19 pulse(0 {vdd_lv} 317.05u 1n 1n 24n 50n 3)
-vclk21 clk_in clk20 pulse(0 {vdd_lv} 417.05u 1n 1n 24n 50n 3)
+vclk2 clk2 clk1 pulse(0 {vdd_lv} 1.85u 1n 1n 24n 50n 54)
+vclk3 clk3 clk2 pulse(0 {vdd_lv} 4.55u 1n 1n 24n 50n 6)
+vclk4 clk4 clk3 pulse(0 {vdd_lv} 5.05u 1n 1n 24n 50n 33)
+vclk5 clk5 clk4 pulse(0 {vdd_lv} 105.05u 1n 1n 24n 50n 3)
+vclk6 clk6 clk5 pulse(0 {vdd_lv} 105.85u 1n 1n 24n 50n 54)
+vclk7 clk7 clk6 pulse(0 {vdd_lv} 108.55u 1n 1n 24n 50n 6)
+vclk8 clk8 clk7 pulse(0 {vdd_lv} 109.05u 1n 1n 24n 50n 33)
+vclk9 clk9 clk8 pulse(0 {vdd_lv} 209.05u 1n 1n 24n 50n 3)
+vclk10 clk10 clk9 pulse(0 {vdd_lv} 209.85u 1n 1n 24n 50n 54)
+vclk11 clk11 clk10 pulse(0 {vdd_lv} 212.55u 1n 1n 24n 50n 6)
+vclk12 clk12 clk11 pulse(0 {vdd_lv} 213.05u 1n 1n 24n 50n 33)
+vclk13 clk13 clk12 pulse(0 {vdd_lv} 313.05u 1n 1n 24n 50n 3)
+vclk14 clk14 clk13 pulse(0 {vdd_lv} 313.85u 1n 1n 24n 50n 54)
+vclk15 clk15 clk14 pulse(0 {vdd_lv} 316.55u 1n 1n 24n 50n 6)
+vclk16 clk16 clk15 pulse(0 {vdd_lv} 317.05u 1n 1n 24n 50n 33)
+vclk17 clk_in clk16 pulse(0 {vdd_lv} 417.05u 1n 1n 24n 50n 3)
 xclk clk clk_in vdd_lv 0 sg13g2_inv_1
 
 * logic inputs, 1 ns edges, each through a kit buffer; a 1 kohm source resistance on a
-* few fF of gate stalls the solver, so the kit cells take the edges directly. Channel b's store is
-* first sampled on the fourth edge after a's store was sampled low; the port rule allows the
-* third. The dac code changes between the two.
+* few fF of gate stalls the solver, so the kit cells take the edges directly. Each store rises
+* 30 clocks (N_WAKE) ahead of its storage, and each stimulation starts 30 clocks after its stim
+* rises: channel b's wake overlaps a's storage, and b's Sdac closes on the sixth edge after a's
+* store was sampled low, where the port rule allows the fifth. The dac code changes between
+* a's Sdac opening and b's closing.
 vrst rst_n_in 0 pwl(0 0 188n 0 189n {vdd_lv})
-vstore_a store_a_in 0 pwl(0 0 3.33u 0 3.331u {vdd_lv} 3.83u {vdd_lv} 3.831u 0 107.33u 0 107.331u {vdd_lv} 107.83u {vdd_lv} 107.831u 0 211.33u 0 211.331u {vdd_lv} 211.83u {vdd_lv} 211.831u 0 315.33u 0 315.331u {vdd_lv} 315.83u {vdd_lv} 315.831u 0)
-vstore_b store_b_in 0 pwl(0 0 4.03u 0 4.031u {vdd_lv} 4.53u {vdd_lv} 4.531u 0 108.03u 0 108.031u {vdd_lv} 108.53u {vdd_lv} 108.531u 0 212.03u 0 212.031u {vdd_lv} 212.53u {vdd_lv} 212.531u 0 316.03u 0 316.031u {vdd_lv} 316.53u {vdd_lv} 316.531u 0)
+vstore_a store_a_in 0 pwl(0 0 1.83u 0 1.831u {vdd_lv} 3.83u {vdd_lv} 3.831u 0 105.83u 0 105.831u {vdd_lv} 107.83u {vdd_lv} 107.831u 0 209.83u 0 209.831u {vdd_lv} 211.83u {vdd_lv} 211.831u 0 313.83u 0 313.831u {vdd_lv} 315.83u {vdd_lv} 315.831u 0)
+vstore_b store_b_in 0 pwl(0 0 2.53u 0 2.531u {vdd_lv} 4.53u {vdd_lv} 4.531u 0 106.53u 0 106.531u {vdd_lv} 108.53u {vdd_lv} 108.531u 0 210.53u 0 210.531u {vdd_lv} 212.53u {vdd_lv} 212.531u 0 314.53u 0 314.531u {vdd_lv} 316.53u {vdd_lv} 316.531u 0)
 vstim_a stim_a_in 0 pwl(0 0 5.03u 0 5.031u {vdd_lv} 105.03u {vdd_lv} 105.031u 0 109.03u 0 109.031u {vdd_lv} 209.03u {vdd_lv} 209.031u 0 213.03u 0 213.031u {vdd_lv} 313.03u {vdd_lv} 313.031u 0 317.03u 0 317.031u {vdd_lv} 417.03u {vdd_lv} 417.031u 0)
 xrst rst_n rst_n_in vdd_lv 0 sg13g2_buf_1
 xstore_a store_a store_a_in vdd_lv 0 sg13g2_buf_1
@@ -89,10 +87,10 @@ xstim_a stim_a stim_a_in vdd_lv 0 sg13g2_buf_1
 vlow low 0 0
 
 * both channels' phase logic runs event-driven in one icarus simulation
-xa vdd vdd_lv 0 out_a dac ibias_a low low flag_a lv_smp_a lv_bp_a lv_dac_a lv_out_a lv_park_a rubis_core
-xb vdd vdd_lv 0 out_b dac ibias_b low low flag_b lv_smp_b lv_bp_b lv_dac_b lv_out_b lv_park_b rubis_core
-xlogic clk rst_n store_a stim_a lv_smp_a lv_bp_a lv_dac_a lv_out_a lv_park_a
-+ clk rst_n store_b low lv_smp_b lv_bp_b lv_dac_b lv_out_b lv_park_b vdd_lv 0 rubis_phase_x2
+xa vdd vdd_lv 0 out_a dac ibias_a low low flag_a lv_smp_a lv_bp_a lv_dac_a lv_out_a lv_park_a lv_wake_a rubis_core
+xb vdd vdd_lv 0 out_b dac ibias_b low low flag_b lv_smp_b lv_bp_b lv_dac_b lv_out_b lv_park_b lv_wake_b rubis_core
+xlogic clk rst_n store_a stim_a lv_smp_a lv_bp_a lv_dac_a lv_out_a lv_park_a lv_wake_a
++ clk rst_n store_b low lv_smp_b lv_bp_b lv_dac_b lv_out_b lv_park_b lv_wake_b vdd_lv 0 rubis_phase_x2
 
 .control
 save v(store_a) v(stim_a) v(flag_a) v(xa.p_smp) i(vsout) i(vsdac) v(xa.x) v(xa.xstore.g) v(xa.vc)

@@ -9,7 +9,7 @@ droop: both codes held for 1 ms with the line free, then 100 us of stimulation i
 * at the first storage edge at ss_cold
 .option cshunt=1e-15
 
-.param t_store=3.33u t_store_len=500n t_stim=1004.03u t_stim_len=100u
+.param t_store=1.83u t_store_len=2u t_stim=1004.03u t_stim_len=101.5u
 .param t_stim_end={t_stim+t_stim_len}
 
 * supplies, ramped so that the operating point is the unpowered one
@@ -36,13 +36,15 @@ rload_low ltop_low lmid_low 2k
 cload_low lmid_low out_low 65n
 rleak_low lmid_low out_low 100meg
 
+* the store and stim requests rise 30 clocks (N_WAKE) ahead of the phase they start, so that
+* the channel wakes first; the clock runs through each wake
 * clock only around each change of phase, 20 MHz, through a kit inverter, so it rests high and
 * rises 25 ns after each source pulse starts
 vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
-vclk1s clk1s clk1 pulse(0 {vdd_lv} 3.35u 1n 1n 24n 50n 4)
+vclk1s clk1s clk1 pulse(0 {vdd_lv} 1.85u 1n 1n 24n 50n 34)
 vclk2 clk2 clk1s pulse(0 {vdd_lv} 3.85u 1n 1n 24n 50n 6)
-vclk3 clk3 clk2 pulse(0 {vdd_lv} 1004.05u 1n 1n 24n 50n 3)
-vclk4 clk_in clk3 pulse(0 {vdd_lv} 1104.05u 1n 1n 24n 50n 3)
+vclk3 clk3 clk2 pulse(0 {vdd_lv} 1004.05u 1n 1n 24n 50n 33)
+vclk4 clk_in clk3 pulse(0 {vdd_lv} 1105.55u 1n 1n 24n 50n 3)
 xclk clk clk_in vdd_lv 0 sg13g2_inv_1
 
 * logic inputs, 1 ns edges, each through a kit buffer; a 1 kohm source resistance on a
@@ -56,14 +58,14 @@ xstim stim stim_in vdd_lv 0 sg13g2_buf_1
 vtl tl 0 0
 
 * the two channels' phase logic runs event-driven in one icarus simulation
-xfs vdd vdd_lv 0 out_fs dac_fs ibias_fs tl tl flag_fs lv_smp_fs lv_bp_fs lv_dac_fs lv_out_fs lv_park_fs rubis_core
-xlow vdd vdd_lv 0 out_low dac_low ibias_low tl tl flag_low lv_smp_low lv_bp_low lv_dac_low lv_out_low lv_park_low rubis_core
-xlogic clk rst_n store stim lv_smp_fs lv_bp_fs lv_dac_fs lv_out_fs lv_park_fs
-+ clk rst_n store stim lv_smp_low lv_bp_low lv_dac_low lv_out_low lv_park_low vdd_lv 0 rubis_phase_x2
+xfs vdd vdd_lv 0 out_fs dac_fs ibias_fs tl tl flag_fs lv_smp_fs lv_bp_fs lv_dac_fs lv_out_fs lv_park_fs lv_wake_fs rubis_core
+xlow vdd vdd_lv 0 out_low dac_low ibias_low tl tl flag_low lv_smp_low lv_bp_low lv_dac_low lv_out_low lv_park_low lv_wake_low rubis_core
+xlogic clk rst_n store stim lv_smp_fs lv_bp_fs lv_dac_fs lv_out_fs lv_park_fs lv_wake_fs
++ clk rst_n store stim lv_smp_low lv_bp_low lv_dac_low lv_out_low lv_park_low lv_wake_low vdd_lv 0 rubis_phase_x2
 
 .control
 save v(store) v(stim) v(xfs.p_smp) v(xlow.p_smp) i(vsout_fs) i(vsout_low) i(vsdac_fs) i(vsdac_low)
-tran 100n 1105u 0 1u
+tran 100n 1106.5u 0 1u
 let i_dac_fs = i(vsdac_fs)
 let i_out_fs = i(vsout_fs)
 let i_dac_low = i(vsdac_low)

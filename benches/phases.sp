@@ -19,17 +19,19 @@ vsdac line dac 0
 vsout vdd ltop 0
 rload ltop out 4k
 
+* the store and stim requests rise 30 clocks (N_WAKE) ahead of the phase they start, so that
+* the channel wakes first; the clock runs through each wake
 * clock only around each change of phase, 20 MHz, through a kit inverter, so it rests high and
 * rises 25 ns after each source pulse starts
 vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
-vclk2 clk2 clk1 pulse(0 {vdd_lv} 5.95u 1n 1n 24n 50n 4)
+vclk2 clk2 clk1 pulse(0 {vdd_lv} 4.45u 1n 1n 24n 50n 34)
 vclk3 clk3 clk2 pulse(0 {vdd_lv} 9.05u 1n 1n 24n 50n 6)
-vclk4 clk_in clk3 pulse(0 {vdd_lv} 9.75u 1n 1n 24n 50n 3)
+vclk4 clk_in clk3 pulse(0 {vdd_lv} 9.75u 1n 1n 24n 50n 33)
 xclk clk clk_in vdd_lv 0 sg13g2_inv_1
 
-* idle to 6 us, store 6 to 9 us, hold, stim from 10 us
+* idle to 4.4 us, wake and store to 9 us, hold, wake and stim from 9.7 us
 vrst rst_n_in 0 pwl(0 0 188n 0 189n {vdd_lv})
-vstore store_in 0 pwl(0 0 5.93u 0 5.931u {vdd_lv} 9.03u {vdd_lv} 9.031u 0)
+vstore store_in 0 pwl(0 0 4.43u 0 4.431u {vdd_lv} 9.03u {vdd_lv} 9.031u 0)
 vstim stim_in 0 pwl(0 0 9.73u 0 9.731u {vdd_lv})
 xrst rst_n rst_n_in vdd_lv 0 sg13g2_buf_1
 xstore store store_in vdd_lv 0 sg13g2_buf_1
@@ -40,41 +42,53 @@ xdut vdd vdd_lv 0 out dac ibias clk rst_n store stim tl tl flag rubis
 
 .control
 save v(vdd) v(vdd_lv) i(vlv) i(vsdac) i(vsout) v(xdut.xcore.p_smp) v(xdut.xcore.p_bp) v(xdut.xcore.p_dac)
-+ v(xdut.xcore.p_out) v(xdut.xcore.p_park)
-tran 50n 13u
++ v(xdut.xcore.p_out) v(xdut.xcore.p_park) v(xdut.xcore.p_wake)
+tran 50n 14.5u
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
 let smp = v(xdut.xcore.p_smp) gt half
 let bp = v(xdut.xcore.p_bp) gt half
 let dac = v(xdut.xcore.p_dac) gt half
 let sout = v(xdut.xcore.p_out) gt half
 let park = v(xdut.xcore.p_park) gt half
+let wake = v(xdut.xcore.p_wake) gt half
 
 * switch states in idle, store, hold and stim against the phase table
 let errors = 0
-meas tran s1 find smp at=5u
-meas tran s2 find bp at=5u
-meas tran s3 find dac at=5u
-meas tran s4 find sout at=5u
-meas tran s5 find park at=5u
-let errors = errors + (s1 ne 0) + (s2 ne 1) + (s3 ne 0) + (s4 ne 0) + (s5 ne 1)
+meas tran s1 find smp at=4u
+meas tran s2 find bp at=4u
+meas tran s3 find dac at=4u
+meas tran s4 find sout at=4u
+meas tran s5 find park at=4u
+meas tran s6 find wake at=4u
+let errors = errors + (s1 ne 0) + (s2 ne 1) + (s3 ne 0) + (s4 ne 0) + (s5 ne 1) + (s6 ne 0)
 meas tran s1 find smp at=8.5u
 meas tran s2 find bp at=8.5u
 meas tran s3 find dac at=8.5u
 meas tran s4 find sout at=8.5u
 meas tran s5 find park at=8.5u
-let errors = errors + (s1 ne 1) + (s2 ne 1) + (s3 ne 1) + (s4 ne 0) + (s5 ne 0)
+meas tran s6 find wake at=8.5u
+let errors = errors + (s1 ne 1) + (s2 ne 1) + (s3 ne 1) + (s4 ne 0) + (s5 ne 0) + (s6 ne 1)
 meas tran s1 find smp at=9.6u
 meas tran s2 find bp at=9.6u
 meas tran s3 find dac at=9.6u
 meas tran s4 find sout at=9.6u
 meas tran s5 find park at=9.6u
-let errors = errors + (s1 ne 0) + (s2 ne 1) + (s3 ne 0) + (s4 ne 0) + (s5 ne 1)
-meas tran s1 find smp at=12.5u
-meas tran s2 find bp at=12.5u
-meas tran s3 find dac at=12.5u
-meas tran s4 find sout at=12.5u
-meas tran s5 find park at=12.5u
-let errors = errors + (s1 ne 0) + (s2 ne 1) + (s3 ne 0) + (s4 ne 1) + (s5 ne 0)
+meas tran s6 find wake at=9.6u
+let errors = errors + (s1 ne 0) + (s2 ne 1) + (s3 ne 0) + (s4 ne 0) + (s5 ne 1) + (s6 ne 0)
+meas tran s1 find smp at=14u
+meas tran s2 find bp at=14u
+meas tran s3 find dac at=14u
+meas tran s4 find sout at=14u
+meas tran s5 find park at=14u
+meas tran s6 find wake at=14u
+let errors = errors + (s1 ne 0) + (s2 ne 1) + (s3 ne 0) + (s4 ne 1) + (s5 ne 0) + (s6 ne 1)
+
+* the channel wakes for 30 clocks before s1 and s2 close, and sleeps in hold
+meas tran t_woken when v(xdut.xcore.p_wake)=half rise=1
+meas tran t_s1_closed when v(xdut.xcore.p_smp)=half rise=1
+meas tran t_woken_stim when v(xdut.xcore.p_wake)=half rise=2
+meas tran t_s2_closed when v(xdut.xcore.p_out)=half rise=1
+let errors = errors + (t_s1_closed - t_woken lt 1.49u) + (t_s2_closed - t_woken_stim lt 1.49u)
 
 * storage to hold, one clock apart: sbp opens, s1 opens, sdac opens with park on, sbp closes
 meas tran t_bp_open when v(xdut.xcore.p_bp)=half fall=1 from=9u
@@ -87,12 +101,12 @@ let errors = errors + (t_bp_close - t_dac_open lt 40n) + (abs(t_park_on - t_dac_
 
 * the stored current reaches the load
 meas tran i_dac find i(vsdac) at=9.1u
-meas tran i_out find i(vsout) at=12.9u
+meas tran i_out find i(vsout) at=14.4u
 let err_fs_pct = 100 * abs(i_out / i_dac - 1)
 
 * logic and level shifters: leakage with the clock stopped in stim
-meas tran i_lv avg i(vlv) from=11.5u to=12.9u
-meas tran v_logic avg v(vdd_lv) from=11.5u to=12.9u
+meas tran i_lv avg i(vlv) from=13.0u to=14.4u
+meas tran v_logic avg v(vdd_lv) from=13.0u to=14.4u
 let p_lv_nw = -1e9 * v_logic * i_lv
 echo "sequence_errors = $&errors"
 echo "err_fs_pct = $&err_fs_pct"

@@ -18,17 +18,19 @@ xdac ref dac vdd_bench bench_dac
 * load: 4 kohm to the supply
 rload vdd_bench out 4k
 
+* the store and stim requests rise 30 clocks (N_WAKE) ahead of the phase they start, so that
+* the channel wakes first; the clock runs through each wake
 * clock only around each change of phase, 20 MHz, through a kit inverter, so it rests high and
 * rises 25 ns after each source pulse starts
 vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
-vclk2 clk2 clk1 pulse(0 {vdd_lv} 5.95u 1n 1n 24n 50n 4)
+vclk2 clk2 clk1 pulse(0 {vdd_lv} 4.45u 1n 1n 24n 50n 34)
 vclk3 clk3 clk2 pulse(0 {vdd_lv} 9.05u 1n 1n 24n 50n 6)
-vclk4 clk_in clk3 pulse(0 {vdd_lv} 9.75u 1n 1n 24n 50n 3)
+vclk4 clk_in clk3 pulse(0 {vdd_lv} 9.75u 1n 1n 24n 50n 33)
 xclk clk clk_in vdd_lv 0 sg13g2_inv_1
 
-* idle to 6 us, store 6 to 9 us, hold, stim from 10 us
+* idle to 4.4 us, wake and store to 9 us, hold, wake and stim from 9.7 us
 vrst rst_n_in 0 pwl(0 0 188n 0 189n {vdd_lv})
-vstore store_in 0 pwl(0 0 5.93u 0 5.931u {vdd_lv} 9.03u {vdd_lv} 9.031u 0)
+vstore store_in 0 pwl(0 0 4.43u 0 4.431u {vdd_lv} 9.03u {vdd_lv} 9.031u 0)
 vstim stim_in 0 pwl(0 0 9.73u 0 9.731u {vdd_lv})
 xrst rst_n rst_n_in vdd_lv 0 sg13g2_buf_1
 xstore store store_in vdd_lv 0 sg13g2_buf_1
@@ -39,15 +41,15 @@ xdut vdd vdd_lv 0 out dac ibias clk rst_n store stim tl tl flag rubis
 
 .control
 save v(vdd) i(vdd) v(xdut.xcore.p_smp) v(xdut.xcore.p_out)
-tran 50n 13u
+tran 50n 14.5u
 * the phases must really happen: a logic that never switches would leave every window idle,
 * and these measures then fail the run
 meas tran t_s1_closed when v(xdut.xcore.p_smp)=1.5 rise=1
 meas tran t_s2_closed when v(xdut.xcore.p_out)=1.5 rise=1
-meas tran v_supply avg v(vdd) from=4.5u to=5.8u
-meas tran i_idle avg i(vdd) from=4.5u to=5.8u
+meas tran v_supply avg v(vdd) from=3.0u to=4.3u
+meas tran i_idle avg i(vdd) from=3.0u to=4.3u
 meas tran i_store avg i(vdd) from=7.5u to=8.8u
-meas tran i_stim avg i(vdd) from=11.5u to=12.9u
+meas tran i_stim avg i(vdd) from=13.0u to=14.4u
 * the 1 uA of ibias is drawn from the supply too
 let p_idle_uw = 1e6 * v_supply * (1u - i_idle)
 let p_store_uw = 1e6 * v_supply * (1u - i_store)

@@ -38,7 +38,7 @@ xstart test_start start_in vdd_lv 0 sg13g2_buf_1
 vlow low 0 0
 
 xlogic clk rst_n low low low low test_start flag
-+ p_smp p_bp p_dac p_out p_park tl_lo_o tl_hi_o dac_fs test_done test_pass vdd_lv 0 rubis_logic
++ p_smp p_bp p_dac p_out p_park p_wake tl_lo_o tl_hi_o dac_fs test_done test_pass vdd_lv 0 rubis_logic
 
 .control
 pre_osdi $ROOT/build/model/rubis.osdi

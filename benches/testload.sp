@@ -17,25 +17,27 @@ xdac ref dac vdd bench_dac
 * electrode: only the test loads and 20 pF of wiring
 cout out 0 20p
 
+* the store and stim requests rise 30 clocks (N_WAKE) ahead of the phase they start, so that
+* the channel wakes first; the clock runs through each wake
 * clock only around each change of phase, 20 MHz, through a kit inverter, so it rests high and
 * rises 25 ns after each source pulse starts
 vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
-vclk1s clk1s clk1 pulse(0 {vdd_lv} 3.35u 1n 1n 24n 50n 4)
+vclk1s clk1s clk1 pulse(0 {vdd_lv} 1.85u 1n 1n 24n 50n 34)
 vclk2 clk2 clk1s pulse(0 {vdd_lv} 3.85u 1n 1n 24n 50n 6)
-vclk3 clk3 clk2 pulse(0 {vdd_lv} 5.05u 1n 1n 24n 50n 3)
+vclk3 clk3 clk2 pulse(0 {vdd_lv} 5.05u 1n 1n 24n 50n 33)
 vclk4 clk4 clk3 pulse(0 {vdd_lv} 10.05u 1n 1n 24n 50n 3)
-vclk5 clk5 clk4 pulse(0 {vdd_lv} 11.05u 1n 1n 24n 50n 4)
-vclk6 clk6 clk5 pulse(0 {vdd_lv} 11.55u 1n 1n 24n 50n 6)
-vclk7 clk7 clk6 pulse(0 {vdd_lv} 13.05u 1n 1n 24n 50n 3)
-vclk8 clk_in clk7 pulse(0 {vdd_lv} 18.05u 1n 1n 24n 50n 3)
+vclk5 clk5 clk4 pulse(0 {vdd_lv} 10.35u 1n 1n 24n 50n 34)
+vclk6 clk6 clk5 pulse(0 {vdd_lv} 12.55u 1n 1n 24n 50n 6)
+vclk7 clk7 clk6 pulse(0 {vdd_lv} 14.05u 1n 1n 24n 50n 33)
+vclk8 clk_in clk7 pulse(0 {vdd_lv} 19.05u 1n 1n 24n 50n 3)
 xclk clk clk_in vdd_lv 0 sg13g2_inv_1
 
 * store, stimulate into the low load; store again, stimulate into the high load
 vrst rst_n_in 0 pwl(0 0 188n 0 189n {vdd_lv})
-vstore store_in 0 pwl(0 0 3.33u 0 3.331u {vdd_lv} 3.83u {vdd_lv} 3.831u 0 11.03u 0 11.031u {vdd_lv} 11.53u {vdd_lv} 11.531u 0)
-vstim stim_in 0 pwl(0 0 5.03u 0 5.031u {vdd_lv} 10.03u {vdd_lv} 10.031u 0 13.03u 0 13.031u {vdd_lv} 18.03u {vdd_lv} 18.031u 0)
+vstore store_in 0 pwl(0 0 1.83u 0 1.831u {vdd_lv} 3.83u {vdd_lv} 3.831u 0 10.33u 0 10.331u {vdd_lv} 12.53u {vdd_lv} 12.531u 0)
+vstim stim_in 0 pwl(0 0 5.03u 0 5.031u {vdd_lv} 10.03u {vdd_lv} 10.031u 0 14.03u 0 14.031u {vdd_lv} 19.03u {vdd_lv} 19.031u 0)
 vtl_lo tl_lo_in 0 pwl(0 0 4.53u 0 4.531u {vdd_lv} 10.53u {vdd_lv} 10.531u 0)
-vtl_hi tl_hi_in 0 pwl(0 0 12.53u 0 12.531u {vdd_lv} 18.53u {vdd_lv} 18.531u 0)
+vtl_hi tl_hi_in 0 pwl(0 0 13.53u 0 13.531u {vdd_lv} 19.53u {vdd_lv} 19.531u 0)
 xrst rst_n rst_n_in vdd_lv 0 sg13g2_buf_1
 xstore store store_in vdd_lv 0 sg13g2_buf_1
 xstim stim stim_in vdd_lv 0 sg13g2_buf_1
@@ -46,11 +48,11 @@ xdut vdd vdd_lv 0 out dac ibias clk rst_n store stim tl_lo tl_hi flag rubis
 
 .control
 save v(out) v(flag) v(vdd_lv)
-tran 50n 19u
+tran 50n 20u
 meas tran out_lo_v find v(out) at=9.9u
-meas tran out_hi_v find v(out) at=17.9u
+meas tran out_hi_v find v(out) at=18.9u
 meas tran flag_lo_v find v(flag) at=9.9u
-meas tran flag_hi_v find v(flag) at=17.9u
+meas tran flag_hi_v find v(flag) at=18.9u
 meas tran v_logic find v(vdd_lv) at=9.9u
 let flag_lo = 0
 if flag_lo_v > v_logic / 2
