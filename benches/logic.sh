@@ -6,6 +6,11 @@ root=$(pwd)
 for tool in iverilog vvp; do
   command -v "$tool" >/dev/null || { echo "logic: $tool not found" >&2; exit 2; }
 done
+# the kit's verilog models, for the clock gate that the RTL instantiates
+models=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+for file in "$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v"; do
+  [ -f "$file" ] || { echo "logic: $file not found" >&2; exit 2; }
+done
 
 if [ -n "${SIGNOFF_DIR:-}" ]; then
   work=$SIGNOFF_DIR
@@ -19,8 +24,9 @@ fi
 run_bench() {
   local name=$1
   shift
-  iverilog -g2012 -o "$work/$name.vvp" "$@" "$root/tests/logic/$name.sv" \
-    || { echo "logic: $name: compile failed" >&2; exit 3; }
+  iverilog -g2012 -s "$name" -o "$work/$name.vvp" "$@" "$models/sg13g2_stdcell.v" "$models/sg13g2_udp.v" \
+    "$root/tests/logic/$name.sv" 2> "$work/$name.compile.log" \
+    || { grep -v ' sorry: ' "$work/$name.compile.log" >&2; echo "logic: $name: compile failed" >&2; exit 3; }
   vvp -n "$work/$name.vvp" > "$work/$name.log" \
     || { cat "$work/$name.log"; echo "logic: $name: simulation failed" >&2; exit 4; }
   grep -E '^(FAIL|random run:|[0-9]+ passed)|: test_pass = ' "$work/$name.log" | sed "s/^/$name: /" || true

@@ -1,8 +1,9 @@
 module rubis_selftest #(
   parameter int REQUEST_CYCLES = 4,   // dac line to full scale, and a running store or stim ended
-  parameter int STORE_CYCLES   = 10,  // 500 ns of storage
+  parameter int WAKE_CYCLES    = 40,  // store to sdac closed through the channel's wake, at most (32 expected)
+  parameter int STORE_CYCLES   = 10,  // 500 ns of storage, from sdac closed
   parameter int HOLD_CYCLES    = 8,   // store seen low, sampling sequence done, stim armed
-  parameter int START_CYCLES   = 8,   // stim to the stim state, at most (3 expected)
+  parameter int START_CYCLES   = 40,  // stim to the stim state through the channel's wake, at most (33 expected)
   parameter int BLANK_CYCLES   = 30,  // 1.5 us, the flag's blanking in stim
   parameter int BLANK_HI_CYCLES = 40, // 2 us into 12 kohm: the flag rose 1.07 us after s2 closed at ff_hot
   parameter int CHECK_CYCLES   = 10,  // flag compared on every edge of this window
@@ -12,6 +13,7 @@ module rubis_selftest #(
   input  logic rst_n,
   input  logic test_start,
   input  logic flag,
+  input  logic storing,
   input  logic stimulating,
   input  logic store_in,
   input  logic stim_in,
@@ -23,12 +25,14 @@ module rubis_selftest #(
   output logic tl_hi,
   output logic dac_fs,
   output logic test_done,
-  output logic test_pass
+  output logic test_pass,
+  output logic busy       // the sequencer needs its clock
 );
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     IDLE,
     REQUEST,
+    STORE_WAIT,
     STORE,
     HOLD,
     START,
@@ -42,7 +46,8 @@ module rubis_selftest #(
     return a > b ? a : b;
   endfunction
 
-  localparam int LONGEST = larger(larger(larger(REQUEST_CYCLES, STORE_CYCLES), larger(HOLD_CYCLES, START_CYCLES)),
+  localparam int LONGEST = larger(larger(larger(larger(REQUEST_CYCLES, WAKE_CYCLES), STORE_CYCLES),
+                                         larger(HOLD_CYCLES, START_CYCLES)),
                                   larger(larger(larger(BLANK_CYCLES, BLANK_HI_CYCLES), CHECK_CYCLES), END_CYCLES));
   localparam int COUNT_BITS = $clog2(LONGEST + 1);
 
@@ -73,7 +78,8 @@ module rubis_selftest #(
   assign start_edge = start_sync[1] && !start_sync[2];
   assign flag_seen  = flag_sync[1];
 
-  // sequence: each half stores full scale, then stimulates into its own test load
+  // sequence: each half stores full scale, then stimulates into its own test load; store
+  // stays high through the channel's wake, and the storage counts from sdac's closing
   state_t                state, state_next;
   logic [COUNT_BITS-1:0] count, count_next;
   logic                  high_half, high_half_next;
@@ -101,7 +107,17 @@ module rubis_selftest #(
         end
       end
       REQUEST:
-        if (count == last(REQUEST_CYCLES)) begin state_next = STORE; count_next = '0; end
+        if (count == last(REQUEST_CYCLES)) begin state_next = STORE_WAIT; count_next = '0; end
+      // a storage that never starts fails, and the test goes on
+      STORE_WAIT:
+        if (storing) begin
+          state_next = STORE;
+          count_next = '0;
+        end else if (count == last(WAKE_CYCLES)) begin
+          state_next = FINISH;
+          count_next = '0;
+          pass_next  = 1'b0;
+        end
       STORE:
         if (count == last(STORE_CYCLES)) begin state_next = HOLD; count_next = '0; end
       HOLD:
@@ -141,7 +157,7 @@ module rubis_selftest #(
             state_next = IDLE;
             finished   = 1'b1;
           end else begin
-            state_next     = STORE;
+            state_next     = STORE_WAIT;
             high_half_next = 1'b1;
           end
         end
@@ -162,7 +178,7 @@ module rubis_selftest #(
     load_hi = high_half_next;
     case (state_next)
       REQUEST:             drive_next = {2'b00, load_lo, load_hi, 1'b1};
-      STORE:               drive_next = {2'b10, load_lo, load_hi, 1'b1};
+      STORE_WAIT, STORE:   drive_next = {2'b10, load_lo, load_hi, 1'b1};
       HOLD:                drive_next = {2'b00, load_lo, load_hi, 1'b1};
       START, BLANK, CHECK: drive_next = {2'b01, load_lo, load_hi, 1'b1};
       FINISH:              drive_next = {2'b00, load_lo, load_hi, 1'b1};
@@ -202,5 +218,8 @@ module rubis_selftest #(
   assign tl_lo  = reset_n && (testing ? drive[2] : tl_lo_in);
   assign tl_hi  = reset_n && (testing ? drive[1] : tl_hi_in);
   assign dac_fs = drive[0];
+
+  // the clock runs through a test, and while test_start is high so that its edge is seen
+  assign busy = !reset_n || test_start || state != IDLE;
 
 endmodule

@@ -16,7 +16,7 @@ import sys
 from pathlib import Path
 
 INPUTS = ["clk", "rst_n", "store", "stim"]
-OUTPUTS = ["p_smp", "p_bp", "p_dac", "p_out", "p_park"]
+OUTPUTS = ["p_smp", "p_bp", "p_dac", "p_out", "p_park", "p_wake"]
 NAMES = {1: "rubis_phase", 2: "rubis_phase_x2", 4: "rubis_phase_x4"}
 
 

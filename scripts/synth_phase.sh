@@ -16,7 +16,8 @@ for tool in yosys iverilog; do
 done
 mkdir -p "$out"
 
-# clock gates, the hold cell and the double-drive flop stay out, as in the kit's flow
+# clock gates, the hold cell and the double-drive flop stay out of the mapping, as in the kit's
+# flow; the channel's one clock gate is instantiated in the RTL and kept as it is
 dont_use="-dont_use sg13g2_lgcp_1 -dont_use sg13g2_slgcp_1 -dont_use sg13g2_sighold -dont_use sg13g2_dfrbp_2"
 
 yosys -q -l "$out/synth.log" -p "

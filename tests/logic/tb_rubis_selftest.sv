@@ -4,6 +4,8 @@ module tb_rubis_selftest;
 
   localparam int PERIOD = 50;
   localparam int TEST_LIMIT = 400;      // cycles from test_start to test_done, at most
+  localparam int TEST_CYCLES = 290;     // a whole test with a working driver, 283 expected
+  localparam int WAKE_CLOCKS = 30;      // the channel's wake before s1, sdac or s2 closes
   localparam int PULSE_MIN = 40;        // blanking and check window, in cycles
   localparam real FULL_SCALE_UA = 500.0;
   localparam real LOW_CODE_UA = 31.0;
@@ -25,23 +27,24 @@ module tb_rubis_selftest;
   logic clk = 1'b0;
   bit   clock_on = 1'b0;
   logic rst_n, store, stim, tl_lo, tl_hi, test_start, flag;
-  logic p_smp, p_bp, p_dac, p_out, p_park, tl_lo_o, tl_hi_o, dac_fs, test_done, test_pass;
+  logic p_smp, p_bp, p_dac, p_out, p_park, p_wake, tl_lo_o, tl_hi_o, dac_fs, test_done, test_pass;
 
   rubis_logic dut (
     .clk(clk), .rst_n(rst_n), .store(store), .stim(stim), .tl_lo(tl_lo), .tl_hi(tl_hi),
     .test_start(test_start), .flag(flag),
-    .p_smp(p_smp), .p_bp(p_bp), .p_dac(p_dac), .p_out(p_out), .p_park(p_park),
+    .p_smp(p_smp), .p_bp(p_bp), .p_dac(p_dac), .p_out(p_out), .p_park(p_park), .p_wake(p_wake),
     .tl_lo_o(tl_lo_o), .tl_hi_o(tl_hi_o), .dac_fs(dac_fs),
     .test_done(test_done), .test_pass(test_pass)
   );
 
   always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
-  wire [9:0] outputs = {p_smp, p_bp, p_dac, p_out, p_park, tl_lo_o, tl_hi_o, dac_fs, test_done, test_pass};
+  wire [10:0] outputs = {p_smp, p_bp, p_dac, p_out, p_park, p_wake, tl_lo_o, tl_hi_o, dac_fs, test_done, test_pass};
 
   int passed = 0;
   int failed = 0;
   int reset_unknowns = 0;
+  bit forcing = 1'b0;    // s2's drive forced: the reference comparison pauses
 
   task automatic check(input bit condition, input string what);
     if (condition) passed++;
@@ -141,6 +144,55 @@ module tb_rubis_selftest;
   always @(negedge p_out) if (testing && pulse_cycles < PULSE_MIN) short_pulses++;
   always @(posedge test_done) done_rises++;
 
+  // sleep: nothing closes in a sleeping channel, and a closing follows a whole wake
+  logic [2:0] closed_before = 3'b000;
+  int         awake_clocks = 0;
+
+  always @(negedge clk) begin
+    if (rst_n === 1'b1) begin
+      check(p_wake || !(p_smp || p_dac || p_out), "s1, sdac or s2 closed while asleep");
+      if (|({p_smp, p_dac, p_out} & ~closed_before))
+        check(awake_clocks >= WAKE_CLOCKS,
+              $sformatf("s1, sdac or s2 closed after %0d clocks awake, %0d needed", awake_clocks, WAKE_CLOCKS));
+    end
+    closed_before = {p_smp, p_dac, p_out};
+    awake_clocks = (p_wake === 1'b1) ? awake_clocks + 1 : 0;
+  end
+
+`ifndef GATE_LEVEL
+  // the phase generator behind the channel's shared clock gate against one with its own
+  // gate and the same store and stim: a request lost by the gate shows as a difference
+  logic r_smp, r_bp, r_dac, r_out, r_park, r_wake;
+
+  rubis_phase reference (
+    .clk(clk), .rst_n(rst_n), .store(dut.phase_store), .stim(dut.phase_stim),
+    .p_smp(r_smp), .p_bp(r_bp), .p_dac(r_dac), .p_out(r_out), .p_park(r_park), .p_wake(r_wake)
+  );
+
+  int compared = 0;
+  int gated_edges = 0;
+  int quiet_edges = 0;   // clock edges since one that saw a request, a test or an awake channel
+
+  always @(negedge clk)
+    if (rst_n === 1'b1 && !forcing) begin
+      compared++;
+      check({p_smp, p_bp, p_dac, p_out, p_park, p_wake} === {r_smp, r_bp, r_dac, r_out, r_park, r_wake},
+            $sformatf("phase outputs %b, own-gated phase generator %b",
+                      {p_smp, p_bp, p_dac, p_out, p_park, p_wake}, {r_smp, r_bp, r_dac, r_out, r_park, r_wake}));
+    end
+
+  // asleep and settled, the channel's gated clock stops: self-test and phase generator
+  always @(posedge clk) begin
+    if (dut.phase_store !== 1'b0 || dut.phase_stim !== 1'b0 || p_wake !== 1'b0 || dut.test_busy !== 1'b0)
+      quiet_edges = 0;
+    else quiet_edges++;
+    #1;
+    if (dut.gclk === 1'b1) gated_edges++;
+    if (rst_n === 1'b1) check(!(dut.gclk === 1'b1 && quiet_edges > 3),
+                              $sformatf("gated clock ran %0d edges after the channel settled", quiet_edges));
+  end
+`endif
+
   // port rule: full scale stays on the line for 3 edges after our store ends
   int edges_after_sdac = 99;
   always @(posedge clk) begin
@@ -161,10 +213,10 @@ module tb_rubis_selftest;
   endtask
 
   task automatic count_unknowns(input string where);
-    for (int i = 0; i < 10; i++)
+    for (int i = 0; i < 11; i++)
       if ($isunknown(outputs[i])) reset_unknowns++;
     check(!$isunknown(outputs), {"outputs defined ", where});
-    check(outputs === 10'b0100100000, {"idle outputs ", where});
+    check(outputs === 11'b01001000000, {"idle outputs, asleep, ", where});
   endtask
 
   // one whole test with the driver in a given mode, and its expected result
@@ -191,7 +243,7 @@ module tb_rubis_selftest;
     check(test_done === 1'b1, $sformatf("%s: test_done after %0d cycles", name, cycles));
     check(test_pass === expect_pass, $sformatf("%s: test_pass %b, %b expected", name, test_pass, expect_pass));
     check(stores == 2, $sformatf("%s: %0d stores, 2 expected", name, stores));
-    check(cycles <= 160, $sformatf("%s: %0d cycles, 160 at most", name, cycles));
+    check(cycles <= TEST_CYCLES, $sformatf("%s: %0d cycles, %0d at most", name, cycles, TEST_CYCLES));
     if (expect_pass) begin
       check(pulses == 2 && pulse_lo == 1 && pulse_hi == 1,
             $sformatf("%s: %0d pulses (%0d low load, %0d high), one of each expected", name, pulses, pulse_lo, pulse_hi));
@@ -268,6 +320,7 @@ module tb_rubis_selftest;
 
     // s2's drive, which the self-test reads back, forced low throughout or for two cycles
     // inside the first check window
+    forcing = 1'b1;
     force dut.p_out = 1'b0;
     run_test(NORMAL, 1'b0, "s2 drive held low");
     release dut.p_out;
@@ -281,6 +334,12 @@ module tb_rubis_selftest;
         #10 release dut.p_out;
       end
     join
+
+    // sdac's drive, from which the self-test counts the storage, held low: no storage seen
+    force dut.p_dac = 1'b0;
+    run_test(NORMAL, 1'b0, "sdac drive held low");
+    release dut.p_dac;
+    forcing = 1'b0;
 
     run_test(NORMAL, 1'b1, "good driver after failures");
 
@@ -370,6 +429,9 @@ module tb_rubis_selftest;
     run_test(STUCK_HIGH, 1'b0, "flag stuck high after reset");
 
     user_owns = 1'b0;
+`ifndef GATE_LEVEL
+    $display("phase outputs compared on %0d clocks; gated clock passed %0d edges", compared, gated_edges);
+`endif
     $display("%0d passed, %0d failed", passed, failed);
     $display("failures = %0d", failed);
     $display("reset_unknowns = %0d", reset_unknowns);
