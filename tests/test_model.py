@@ -222,8 +222,10 @@ def test_model_defaults_are_a_fit():
     assert found["n_flag"] == model.N_FLAG
 
 
-@pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")), reason="needs openvaf and ngspice")
 def test_compiled_model_agrees_with_its_mirror(tmp_path):
+    # a missing tool fails the test: the model is never judged without its compiled form
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on the PATH"
     osdi = tmp_path / "rubis.osdi"
     subprocess.run(["openvaf", str(ROOT / "model/rubis.va"), "-o", str(osdi)], check=True, capture_output=True)
     p = defaults()
