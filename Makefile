@@ -108,11 +108,20 @@ build/model/rubis.osdi: model/rubis.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
+# the model cards of the four corners (model/cards) and the defaults of model/rubis.va (the tt
+# card), written from the model bench's fit at each corner; not run by CI. A corner whose
+# committed card is missing or stale fails its bench after the fit is written, so the run's
+# failure does not stop the cards
+.PHONY: model-cards
+model-cards: setup all
+	-signoff sim signoff/rubis.toml model -j 2 --out build/model/fit
+	python3 scripts/model_cards.py write build/model/fit/spec/model model/cards model/rubis.va
+
 # the model's fit at the four corners, recorded in doc/model.md and doc/model_tt.png; not run
 # by CI (signoff run runs the same bench and judges it)
 .PHONY: model-doc
 model-doc: setup all
-	signoff sim signoff/rubis.toml model -j 4 --out build/model/fit
+	signoff sim signoff/rubis.toml model -j 2 --out build/model/fit
 	python3 scripts/model_doc.py build/model/fit/spec/model doc/model.md doc/model_tt.png
 
 clean:

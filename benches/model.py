@@ -7,15 +7,21 @@ $SIGNOFF_DIR it runs, one after the other on one thread:
             storage points, the dac line and the storage time constant), out at 1.5 V (the
             copy), then swept slowly from 0.5 V to 0 V (the knee and the flag)
   rout_tr   benches/model_rout.sp on the transistors: 500 uA, out 1.4, 1.6, 1.4 V (Rout)
-  cmp_tr    benches/model_cmp.sp on the transistors: each code, out swept from vdd to 0.25 V
+  cmp_tr    benches/model_cmp.sp on the transistors: each code, out swept from vdd to 0 V
   fit_va    the fit run on the compiled model with the fitted card, for the plot and the
-            flag's check
-  cmp_va    the comparison run on the compiled model
+            knee's check
+  rout_va   the Rout run on the compiled model with the fitted card
+  cmp_va    the comparison run on the compiled model with the fitted card
+  cmp_card  the comparison run on the compiled model with the corner's committed card
+            (model/cards/CORNER.inc)
 
-The fit reads only fit_tr and rout_tr; err_fs_pct is the largest difference over the whole
-of cmp_tr from 0.3 V to vdd, for both codes, as a share of 500 uA. The figures go to stdout
-as "name = number", the fitted card to model_card.inc and everything to model_fit.json;
-scripts/model_doc.py reads them for doc/model.md.
+The fit reads only fit_tr and rout_tr. err_fs_pct is the largest difference over the whole
+of cmp_tr from 0.3 V to vdd, for both codes, as a share of 500 uA; the flag's rise on the
+same sweep is compared between cmp_tr and cmp_va, and Rout between rout_tr and rout_va.
+card_err_pct is cmp_card against cmp_va over the same range. The figures go to stdout as
+"name = number", the fitted card to model_card.inc and everything to model_fit.json, which
+is written before the committed card is read, so that scripts/model_cards.py can write a
+missing card from it; scripts/model_doc.py reads it for doc/model.md.
 """
 import json
 import os
@@ -27,7 +33,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from rubis_meas.measure import MeasureError, read_table  # noqa: E402
+from rubis_meas.measure import MeasureError, output_resistance, read_table  # noqa: E402
 from rubis_meas import model  # noqa: E402
 
 SOURCE = ROOT / "model/rubis.va"
@@ -70,9 +76,15 @@ def simulate(folder, name, text, table):
     return read_table(kept)
 
 
+def commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return done.stdout.strip() or "unknown"
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vlogic = float(os.environ.get("SIGNOFF_VDD_LV", "1.2"))
     # the model as committed, compiled here (a fraction of a second) as make model compiles it
@@ -92,27 +104,50 @@ def main():
     card = folder / "model_card.inc"
     card.write_text(model.model_card(params, vlogic) + (ROOT / "benches/model_va.inc").read_text())
     fit_va = simulate(folder, "fit_va", deck("model_fit.sp", card, header, netlist, osdi), "model_fit.dat")
+    rout_va = simulate(folder, "rout_va", deck("model_rout.sp", card, header, netlist, osdi), "model_rout.dat")
     cmp_va = simulate(folder, "cmp_va", deck("model_cmp.sp", card, header, netlist, osdi), "model_cmp.dat")
 
     figures = {}
     worst = {}
     for code, label in (("fs", "500"), ("low", "31")):
         figures[f"err_{label}_pct"], worst[label] = model.compare(cmp_tr, cmp_va, code, vdd)
-        figures[f"flag_{label}_v"] = notes[f"flag_{code}_v"]
-        figures[f"flag_{label}_model_v"] = model.flag_voltage(fit_va, code)
+        # the flag where it rises on the comparison sweep, transistors against the model
+        figures[f"flag_{label}_v"] = model.sweep_flag_voltage(cmp_tr, code)
+        figures[f"flag_{label}_model_v"] = model.sweep_flag_voltage(cmp_va, code)
+        figures[f"flag_{label}_dv_mv"] = 1e3 * (figures[f"flag_{label}_model_v"] - figures[f"flag_{label}_v"])
+        # where the fit put it, on the fit run's staircase
+        figures[f"flag_{label}_fit_v"] = notes[f"flag_{code}_v"]
     figures["err_fs_pct"] = max(figures["err_500_pct"], figures["err_31_pct"])
     figures["err_at_v"] = worst["500"] if figures["err_500_pct"] >= figures["err_31_pct"] else worst["31"]
+    figures["flag_dv_mv"] = model.largest([figures["flag_500_dv_mv"], figures["flag_31_dv_mv"]])
     # the compiled model against the fit run itself: the settled levels of the knee's staircase
     figures["knee_err_pct"] = max(model.level_error(fit_tr, fit_va, code) for code in ("fs", "low"))
-    # every fitted parameter, in the units of doc/model.md
+    # every fitted parameter, in the units of doc/model.md; rout_mohm is the transistors'
     for name, (key, scale) in model.PRINTED.items():
         figures[name] = params[key] * scale
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["rout_model_mohm"] = output_resistance(rout_va)["rout_mohm"]
+    figures["rout_ratio"] = figures["rout_model_mohm"] / figures["rout_mohm"]
 
-    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": vdd, "vlogic": vlogic,
+    record = {"corner": corner, "vdd": vdd, "vlogic": vlogic, "commit": commit(), "folder": str(folder),
               "params": params, "notes": notes, "figures": figures}
     (folder / "model_fit.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    # the committed card of this corner against the fresh fit, on the compiled model
+    committed = ROOT / "model/cards" / f"{corner}.inc"
+    if not committed.is_file():
+        raise BenchError(f"no committed card {committed}; make model-cards writes it")
+    values = model.read_card(committed.read_text())
+    if abs(values["vlogic"] - vlogic) > 1e-9:
+        raise BenchError(f"{committed} is for a logic supply of {values['vlogic']:.4g} V, not {vlogic:.4g} V")
+    kept = folder / "committed_card.inc"
+    kept.write_text(committed.read_text() + (ROOT / "benches/model_va.inc").read_text())
+    cmp_card = simulate(folder, "cmp_card", deck("model_cmp.sp", kept, header, netlist, osdi), "model_cmp.dat")
+    figures["card_err_pct"], figures["card_err_at_v"] = model.worst_compare(cmp_va, cmp_card, vdd)
+    record["figures"] = figures
+    (folder / "model_fit.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

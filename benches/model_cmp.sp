@@ -1,4 +1,4 @@
-model bench, comparison run: each code stored alone, then out swept from vdd down to 0.25 V
+model bench, comparison run: each code stored alone, then out swept from vdd down to 0 V
 
 * the command (benches/model.py) puts the corner's header and netlist in place of
 * SIGNOFF_HEADER and SIGNOFF_NETLIST, the project's root in place of ROOT, and the channel
@@ -24,10 +24,11 @@ xdac_fs ref_fs dac_fs vdd bench_dac
 xdac_low ref_low dac_low vdd bench_dac
 
 * electrode: at vdd for 3 us of stimulation, then down at 50 mV/us to 0.7 V and at 10 mV/us
-* to 0.25 V; the current is read against the voltage from 0.3 V to vdd. Near the knee the
-* transistors' loop lags a moving output: at 50 mV/us all the way, they lost 0.5 to 0.9 %
-* more at 0.3 V than at rest, at 10 mV/us about 0.2 % (ss_hot)
-vout out_src 0 pwl(0 0 100n {vdd} 8.5u {vdd} {8.5u + (vdd - 0.7)*20u} 0.7 {8.5u + (vdd - 0.7)*20u + 45u} 0.25)
+* to 0 V; the current is read against the voltage from 0.3 V to vdd, the flag where it
+* rises below that. Near the knee the transistors' loop lags a moving output: at 50 mV/us
+* all the way, they lost 0.5 to 0.9 % more at 0.3 V than at rest, at 10 mV/us about 0.2 %
+* (ss_hot)
+vout out_src 0 pwl(0 0 100n {vdd} 8.5u {vdd} {8.5u + (vdd - 0.7)*20u} 0.7 {8.5u + (vdd - 0.7)*20u + 70u} 0)
 vsout_fs out_src out_fs 0
 vsout_low out_src out_low 0
 
@@ -36,7 +37,7 @@ xlow out_low dac_low flag_low p_smp p_bp p_dac p_out p_park vdd vdd_lv model_dut
 
 .control
 save v(out_src) i(vsout_fs) i(vsout_low) v(flag_fs) v(flag_low) v(p_out)
-tran 10n 112u 0 100n
+tran 10n 138u 0 100n
 let v_out = v(out_src)
 let i_fs = i(vsout_fs)
 let i_low = i(vsout_low)

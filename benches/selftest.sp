@@ -14,7 +14,8 @@ iref ref 0 pwl(0 0 100n 0 200n 31u)
 bfs ref 0 i = 469u / (1 + exp(-(v(dac_fs) - 0.5 * v(vdd_lv)) / 0.02))
 xdac ref dac vdd bench_dac
 
-* driver: the compiled model, storing while sdac is closed and sinking while s2 is
+* driver: the compiled model, storing while sdac is closed and sinking while s2 is. The
+* .control section takes the corner's card (model/cards) in place of the defaults
 .model driver rubis_model vlogic={vdd_lv}
 ndriver out dac flag p_dac p_out vdd 0 driver
 
@@ -42,6 +43,10 @@ xlogic clk rst_n low low low low test_start flag
 
 .control
 pre_osdi $ROOT/build/model/rubis.osdi
+* ngspice expands no environment variable, the shell does; a missing card leaves no script,
+* and sourcing it stops the run
+shell python3 $ROOT/scripts/model_cards.py alter $ROOT/model/cards/$SIGNOFF_CORNER.inc driver card.ctl
+source card.ctl
 save v(out) v(flag) v(p_dac) v(p_out) v(tl_lo_o) v(tl_hi_o) v(dac_fs) v(test_done) v(test_pass) v(vdd_lv) i(vdd)
 tran 10n 10u
 

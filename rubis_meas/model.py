@@ -242,6 +242,25 @@ def flag_voltage(table, code):
     return (volts[first - 1] + volts[first]) / 2
 
 
+def sweep_flag_voltage(table, code):
+    """Output voltage at which the flag first rises on a falling sweep in stimulation."""
+    time, voltage = column(table, "time"), column(table, "v_out")
+    flag = column(table, f"flag_{code}")
+    threshold = logic_threshold(column(table, "stim"), "stim")
+    start = stimulation_start(table) + STIM_SETTLING
+    if float(np.interp(start, time, flag)) >= threshold:
+        raise MeasureError(f"{table.path}: flag_{code} is already high {STIM_SETTLING:.3g} s into stimulation")
+    rise = edge(time, flag, threshold, "rise", after=start, name=f"flag_{code}")
+    return float(np.interp(rise, time, voltage))
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise MeasureError("no values to compare")
+    return max(values, key=abs)
+
+
 # ---- fitting ----
 
 KNEE_START = {"vk0": 0.05, "rk": 150.0, "nk0": 3.0, "nk1": 10.0}
@@ -379,6 +398,12 @@ def compare(transistors, model, code, vdd, full_scale=FULL_SCALE):
     return 100 * float(difference[worst]) / full_scale, float(column(transistors, "v_out")[part][worst])
 
 
+def worst_compare(reference, other, vdd, codes=("fs", "low")):
+    """compare() at each code: the largest difference and its voltage, over the codes."""
+    found = [compare(reference, other, code, vdd) for code in codes]
+    return max(found, key=lambda pair: pair[0])
+
+
 def level_error(transistors, model, code, full_scale=FULL_SCALE):
     """Largest difference over the settled levels of the fit run's staircase, in % of full scale."""
     ours = {round(v, 4): i for v, i, _ in level_values(model, code)}
@@ -393,3 +418,24 @@ def model_card(params, vlogic, name="rubis_fit"):
     """The .model line of the compiled model with these parameters."""
     values = " ".join(f"{key}={params[key]:.10g}" for key in FITTED)
     return f".model {name} rubis_model vlogic={vlogic:.10g} {values}\n"
+
+
+def read_card(text, name="rubis_fit"):
+    """vlogic and every fitted parameter from the .model line of a card."""
+    lines = [line for line in text.splitlines() if line.split()[:3] == [".model", name, "rubis_model"]]
+    if len(lines) != 1:
+        raise MeasureError(f"the card holds {len(lines)} .model lines of {name}, not one")
+    values = {}
+    for field in lines[0].split()[3:]:
+        key, equals, value = field.partition("=")
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise MeasureError(f"the card's field {field!r} is not name=number") from None
+        if not equals or not math.isfinite(values[key]):
+            raise MeasureError(f"the card's field {field!r} is not name=number")
+    missing = [key for key in ("vlogic",) + FITTED if key not in values]
+    extra = [key for key in values if key not in ("vlogic",) + FITTED]
+    if missing or extra:
+        raise MeasureError(f"the card lacks {' '.join(missing) or 'nothing'} and has unknown {' '.join(extra) or 'nothing'}")
+    return values
