@@ -110,8 +110,8 @@ build/model/rubis.osdi: model/rubis.va
 
 # the model cards of the four corners (model/cards) and the defaults of model/rubis.va (the tt
 # card), written from the model bench's fit at each corner; not run by CI. A corner whose
-# committed card is missing or stale fails its bench after the fit is written, so the run's
-# failure does not stop the cards
+# committed card is missing fails its bench after the fit is written, so the run's failure
+# does not stop the cards
 .PHONY: model-cards
 model-cards: setup all
 	-signoff sim signoff/rubis.toml model -j 2 --out build/model/fit

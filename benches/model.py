@@ -14,11 +14,13 @@ $SIGNOFF_DIR it runs, one after the other on one thread:
   cmp_va    the comparison run on the compiled model with the fitted card
   cmp_card  the comparison run on the compiled model with the corner's committed card
             (model/cards/CORNER.inc)
+  rout_card the Rout run on the compiled model with the committed card
 
 The fit reads only fit_tr and rout_tr. err_fs_pct is the largest difference over the whole
 of cmp_tr from 0.3 V to vdd, for both codes, as a share of 500 uA; the flag's rise on the
 same sweep is compared between cmp_tr and cmp_va, and Rout between rout_tr and rout_va.
-card_err_pct is cmp_card against cmp_va over the same range. The figures go to stdout as
+card_err_pct is cmp_card against cmp_va over the same range, and rout_card_ratio Rout of
+rout_card over that of rout_tr. The figures go to stdout as
 "name = number", the fitted card to model_card.inc and everything to model_fit.json, which
 is written before the committed card is read, so that scripts/model_cards.py can write a
 missing card from it; scripts/model_doc.py reads it for doc/model.md.
@@ -143,6 +145,12 @@ def main():
     kept.write_text(committed.read_text() + (ROOT / "benches/model_va.inc").read_text())
     cmp_card = simulate(folder, "cmp_card", deck("model_cmp.sp", kept, header, netlist, osdi), "model_cmp.dat")
     figures["card_err_pct"], figures["card_err_at_v"] = model.worst_compare(cmp_va, cmp_card, vdd)
+    # the committed card's output resistance against the transistors' of this run. Halving
+    # Rout moves the sweep above by about 10 nA (0.002 % of full scale), far inside the 0.5 %
+    # of card_err_pct, so Rout is compared on its own
+    rout_card = simulate(folder, "rout_card", deck("model_rout.sp", kept, header, netlist, osdi), "model_rout.dat")
+    figures["rout_card_mohm"] = output_resistance(rout_card)["rout_mohm"]
+    figures["rout_card_ratio"] = figures["rout_card_mohm"] / figures["rout_mohm"]
     record["figures"] = figures
     (folder / "model_fit.json").write_text(json.dumps(record, indent=1) + "\n")
 

@@ -17,6 +17,8 @@ xdac ref dac vdd bench_dac
 * driver: the compiled model, storing while sdac is closed and sinking while s2 is. The
 * .control section takes the corner's card (model/cards) in place of the defaults
 .model driver rubis_model vlogic={vdd_lv}
+.csparam deck_vdd={vdd}
+.csparam deck_vdd_lv={vdd_lv}
 ndriver out dac flag p_dac p_out vdd 0 driver
 
 * production test loads behind their level shifters, as in the top level
@@ -43,9 +45,9 @@ xlogic clk rst_n low low low low test_start flag
 
 .control
 pre_osdi $ROOT/build/model/rubis.osdi
-* ngspice expands no environment variable, the shell does; a missing card leaves no script,
-* and sourcing it stops the run
-shell python3 $ROOT/scripts/model_cards.py alter $ROOT/model/cards/$SIGNOFF_CORNER.inc driver card.ctl
+* the card of the corner at this supply and temperature, as altermod lines: the deck is not
+* told its corner's name. A missing card leaves no script, and sourcing it stops the run
+shell python3 $ROOT/scripts/model_cards.py alter-at $ROOT/model/cards $&deck_vdd $&deck_vdd_lv $temp driver card.ctl
 source card.ctl
 save v(out) v(flag) v(p_dac) v(p_out) v(tl_lo_o) v(tl_hi_o) v(dac_fs) v(test_done) v(test_pass) v(vdd_lv) i(vdd)
 tran 10n 10u

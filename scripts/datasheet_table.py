@@ -42,8 +42,10 @@ ROWS = (
     ("Step on g, Sbp", "31 uA", "pedestal_sbp", "-0.2 to 0.2", "mV", CORNERS, "extracted store cell"),
     ("Model against transistors", "0.3 V to vdd, share of 500 uA", "model", "2 max", "%", CORNERS,
      "model against extracted core"),
-    ("Fitted output resistance", "500 uA, 1.4 to 1.6 V", "model_rout", "80 min", "MOhm", CORNERS,
-     "model fit to extracted core"),
+    ("Model output resistance over the transistors'", "500 uA, 1.4 to 1.6 V, fresh fit", "model_rout",
+     "0.9 to 1.1", "", CORNERS, "model against extracted core"),
+    ("Model output resistance over the transistors'", "500 uA, 1.4 to 1.6 V, committed card",
+     "model_card_rout", "0.9 to 1.1", "", CORNERS, "model against extracted core"),
     ("Quiescent power", "amplifier, bias and flag detector", "power", "80 max", "uW", ("tt",), CORE),
 )
 

@@ -2,16 +2,20 @@
 
     python3 scripts/model_cards.py write RUNS model/cards model/rubis.va
     python3 scripts/model_cards.py alter model/cards/CORNER.inc MODEL SCRIPT
+    python3 scripts/model_cards.py alter-at model/cards VDD VDD_LV TEMP MODEL SCRIPT
 
 write reads RUNS/CORNER/model_fit.json of the four corners, as `signoff sim
 signoff/rubis.toml model --out build/model/fit` leaves them under build/model/fit/spec/model
 (make model-cards), writes model/cards/CORNER.inc and sets the defaults of model/rubis.va to
 the tt card. alter turns a card into an ngspice script of altermod lines for the model
-MODEL, which a deck sources in its .control section to take its corner's card.
+MODEL, which a deck sources in its .control section to take its corner's card. alter-at does
+the same for the one corner of signoff/rubis.limits.toml with that supply, logic supply and
+temperature, as a deck knows them (a deck run by signoff is not told its corner's name).
 """
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,6 +26,7 @@ from rubis_meas.measure import MeasureError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 DEFAULT_CORNER = "tt"
+LIMITS = ROOT / "signoff/rubis.limits.toml"
 
 
 def relative(path):
@@ -94,11 +99,42 @@ def alter(card, name, script):
     Path(script).write_text("\n".join(lines) + "\n")
 
 
+def corner_at(vdd, vdd_lv, temp, limits=LIMITS):
+    """Name of the one corner of the limits file with this supply, logic supply and temperature."""
+    try:
+        listed = tomllib.loads(Path(limits).read_text()).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise MeasureError(f"{limits}: {error}") from None
+    found = []
+    for corner in listed:
+        try:
+            values = (float(corner["vdd"]), float(corner["params"]["vdd_lv"]), float(corner["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"{limits}: corner {corner.get('name', '?')} lacks vdd, temp or vdd_lv") from None
+        if all(abs(a - b) < 1e-6 for a, b in zip(values, (vdd, vdd_lv, temp))):
+            found.append(corner["name"])
+    if len(found) != 1:
+        raise MeasureError(f"{limits}: {len(found)} corners at {vdd:g} V, {vdd_lv:g} V, {temp:g} C, not one")
+    return found[0]
+
+
+def alter_at(cards, vdd, vdd_lv, temp, name, script, limits=LIMITS):
+    corner = corner_at(float(vdd), float(vdd_lv), float(temp), limits)
+    card = Path(cards) / f"{corner}.inc"
+    values = model.read_card(card.read_text())
+    if abs(values["vlogic"] - float(vdd_lv)) > 1e-9:
+        raise MeasureError(f"{card} is for a logic supply of {values['vlogic']:g} V, not {float(vdd_lv):g} V")
+    alter(card, name, script)
+    print(f"model card {card}")
+
+
 def main(arguments):
     if len(arguments) == 4 and arguments[0] == "write":
         write(*arguments[1:])
     elif len(arguments) == 4 and arguments[0] == "alter":
         alter(*arguments[1:])
+    elif len(arguments) == 7 and arguments[0] == "alter-at":
+        alter_at(*arguments[1:])
     else:
         sys.exit(__doc__)
 
@@ -106,5 +142,5 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (MeasureError, OSError) as error:
+    except (MeasureError, OSError, ValueError) as error:
         sys.exit(f"model_cards: {error}")

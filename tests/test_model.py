@@ -180,6 +180,75 @@ def test_alter_script_sets_every_fitted_parameter(tmp_path):
         model_cards.alter(tmp_path / "missing.inc", "driver", tmp_path / "other.ctl")
 
 
+LIMITS = """
+[[corner]]
+name = "tt"
+vdd = 3.3
+temp = 27
+params = {vdd_lv = 1.2}
+
+[[corner]]
+name = "ss_cold"
+vdd = 3.0
+temp = 0
+params = {vdd_lv = 1.08}
+
+[[corner]]
+name = "ss_hot"
+vdd = 3.0
+temp = 85
+params = {vdd_lv = 1.08}
+"""
+
+
+def test_corner_at_picks_the_one_corner_of_those_conditions(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    assert model_cards.corner_at(3.0, 1.08, 0, limits) == "ss_cold"
+    assert model_cards.corner_at(3.0, 1.08, 85, limits) == "ss_hot"
+    assert model_cards.corner_at(3.3, 1.2, 27, limits) == "tt"
+    # no corner, two corners, a corner without its logic supply, a garbled file
+    with pytest.raises(MeasureError):
+        model_cards.corner_at(3.0, 1.08, 27, limits)
+    limits.write_text(LIMITS + '\n[[corner]]\nname = "ss_twin"\nvdd = 3.0\ntemp = 85\nparams = {vdd_lv = 1.08}\n')
+    with pytest.raises(MeasureError):
+        model_cards.corner_at(3.0, 1.08, 85, limits)
+    limits.write_text(LIMITS.replace("params = {vdd_lv = 1.2}", ""))
+    with pytest.raises(MeasureError):
+        model_cards.corner_at(3.0, 1.08, 85, limits)
+    limits.write_text(LIMITS.replace("[[corner]]", "[[corner", 1))
+    with pytest.raises(MeasureError):
+        model_cards.corner_at(3.0, 1.08, 85, limits)
+
+
+def test_the_project_corners_each_find_their_card():
+    for corner in model_cards.CORNERS:
+        values = model.read_card((ROOT / "model/cards" / f"{corner}.inc").read_text())
+        assert values["vlogic"] > 0
+    assert model_cards.corner_at(3.6, 1.32, 85) == "ff_hot"
+    assert model_cards.corner_at(3.0, 1.08, 0) == "ss_cold"
+
+
+def test_alter_at_takes_the_card_of_the_corner_and_checks_its_logic_supply(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    cards = tmp_path / "cards"
+    cards.mkdir()
+    (cards / "ss_cold.inc").write_text(model.model_card(dict(PARAMS, rout=300e6), 1.08))
+    (cards / "ss_hot.inc").write_text(model.model_card(dict(PARAMS, rout=250e6), 1.08))
+    model_cards.alter_at(cards, "3", "1.08", "85", "driver", tmp_path / "card.ctl", limits)
+    assert "altermod driver rout = 250000000" in (tmp_path / "card.ctl").read_text().splitlines()
+    model_cards.alter_at(cards, "3", "1.08", "0", "driver", tmp_path / "card.ctl", limits)
+    assert "altermod driver rout = 300000000" in (tmp_path / "card.ctl").read_text().splitlines()
+    # the tt card is missing; a card for another logic supply fails
+    with pytest.raises(OSError):
+        model_cards.alter_at(cards, "3.3", "1.2", "27", "driver", tmp_path / "other.ctl", limits)
+    (cards / "ss_hot.inc").write_text(model.model_card(PARAMS, 1.2))
+    with pytest.raises(MeasureError):
+        model_cards.alter_at(cards, "3", "1.08", "85", "driver", tmp_path / "other.ctl", limits)
+    assert not (tmp_path / "other.ctl").exists()
+
+
 # reading the runs
 
 def fit_run(params=PARAMS, settle=30e-9):

@@ -553,3 +553,30 @@ moved by more than a fifth of their margin:
   the cause is the same geometry that keeps the pedestal rows open.
 - pedestal_s1 and pedestal_sbp, both open: +0.86 to +1.09 mV and -0.60 to -0.49 mV at
   ff_hot.
+
+## A planted fault that its row no longer saw
+
+- Symptom: with M3 drawn at 0.45 um (fault cascode_m3_short) the model bench at tt met
+  every model row: model_rout 0.9997, model_card 0.048 %, with the transistors' Rout at
+  91.4 MOhm against 207.7 on the drawn circuit.
+- Cause: model_rout had become the compiled model's Rout over the transistors', with the
+  model fitted afresh from the same transistors, so it follows any change of the circuit;
+  model_card compares currents over the sweep, where halving Rout moves about 10 nA.
+- Fix: the committed card's Rout on the compiled model against the transistors' (row
+  model_card_rout, 0.9 to 1.1, as model_rout). The fault reads 2.27 at tt and 2.32 at
+  ff_hot there; the drawn circuit 0.9991 and 0.9994.
+
+## The self-test around the model stopped before it ran
+
+- Symptom: the selftest bench (the compiled model, logic event-driven) ended at ff_hot with
+  "Command 'source' failed: card.ctl: No such file or directory", and the rows
+  selftest_model and selftest_model_done gave no value.
+- Cause: the deck named its card model/cards/$SIGNOFF_CORNER.inc. ngspice expands a
+  variable in a control line itself, from the environment too, and took
+  "SIGNOFF_CORNER.inc" as the name. With braces the name was empty: signoff sets
+  SIGNOFF_CORNER for command benches and post scripts, not for a deck's run.
+- Fix: the deck hands its supply, logic supply (.csparam) and temperature ($temp) to
+  `scripts/model_cards.py alter-at`, which takes the one corner of the locked corner list
+  at those conditions and fails on none or two. The bench then passed at ff_hot with the
+  ff_hot card (test_pass = 1), and altermod was seen to act on the compiled model (a stored
+  current of 224.5 uA with the defaults, 233.3 uA with the ff_hot card, same deck).
