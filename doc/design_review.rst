@@ -8,7 +8,8 @@ its severity, the fix taken (or the reason for none) and the bench or run that c
 it. "Runs" says whether that bench exists and runs in CI today. Rows L are cases found in
 the project's own runs; rows R9 and after, and T1 to T8, come from reviews of changes of
 the plan (the T-switch; the self-test in the top level with a longer blanking of the flag),
-each by a reviewer who had only the specification and the changed plan.
+each by a reviewer who had only the specification and the changed plan. Rows D come from the
+review of the drawn core, which read its sources and the runs of a clean clone.
 
 .. list-table::
    :header-rows: 1
@@ -380,12 +381,55 @@ each by a reviewer who had only the specification and the changed plan.
        transistors fail, or the reverse.
      - medium
      - The model bench calibrates the flag's rise on the knee's staircase of the
-       transistors at each corner and prints both: 0.145 to 0.195 V at 500 uA and 0.075
-       to 0.095 V at 31 uA (clean-clone run of 5d26d47). They agree there by construction,
-       to the staircase's 10 mV step; the model's own flag is measured on its rerun of the
-       same staircase (flag_500_model_v). The model has no slew of vc, so its flag rises
-       at once where the circuit's takes up to 1.08 us (T1); the self-test on the
-       transistors covers that.
-     - bench model (flag_500_v, flag_500_model_v, flag_31_v, flag_31_model_v, every
-       corner); bench selftest_tr
+       transistors at each corner: 0.145 to 0.195 V at 500 uA and 0.075 to 0.095 V at
+       31 uA (clean-clone run of 5d26d47). The comparison of the two flags is D4's. The
+       model has no slew of vc, so its flag rises at once where the circuit's takes up to
+       1.08 us (T1); the self-test on the transistors covers that.
+     - row model_flag (D4); bench selftest_tr
+     - yes
+   * - D4
+     - The model's flag was compared with its own fit: flag_500_model_v came from the fit
+       run whose two crossings set the flag's two parameters, so it could not differ, and
+       nothing read the flag in the comparison runs.
+     - medium
+     - The flag's rise is read on the comparison sweep (10 mV/us) of the transistors and
+       of the compiled model, and the difference, worst code with its sign, is bounded to
+       20 mV. The model's flag rises 2.2 to 10.8 mV above the transistors' over both
+       codes and the four corners (doc/model.md, model bench at d33dd44), the detector's
+       delay on the sweep.
+     - row model_flag (bench model, every corner)
+     - yes
+   * - D5
+     - model_rout read the transistors' Rout, the fitted parameter, so the compiled
+       model's own Rout was never measured, and the fault cascode_m3_short was caught only
+       by an 80 MOhm floor between the fault (52 MOhm at ff_hot) and the design (120.6).
+     - medium
+     - The compiled model runs the Rout deck with the fresh fit (row model_rout) and with
+       the corner's committed card (row model_card_rout), each bounded to 0.9 to 1.1 of
+       the transistors' Rout so that a record on the model reads the copy error budget's
+       Rout term to a tenth of itself. A fresh fit follows a circuit change, so the fault
+       is aimed at the card: 2.27 at tt and 2.32 at ff_hot (model bench on a patched
+       copy), against 0.9989 to 0.9997 on the drawn circuit (d33dd44).
+     - rows model_rout, model_card_rout; fault cascode_m3_short
+     - yes
+   * - D6
+     - The model's defaults and doc/model.md came from the fit of dd3eb6e (rout 212.3
+       against 207.7 MOhm now), the self-test around the model ran that tt fit at every
+       corner, and the test of the defaults checked their names only.
+     - low
+     - scripts/model_cards.py writes one card a corner (model/cards) and the module's
+       defaults, the tt card, from the model bench's runs (make model-cards). The
+       self-test around the model takes the card of the corner at its supply and
+       temperature (the deck is not told the corner's name); the model bench compares the
+       committed card with the fresh fit (row model_card, 0.5 % of full scale) and its
+       Rout with the transistors' (model_card_rout); a test holds the defaults to the tt
+       card.
+     - rows model_card, model_card_rout, selftest_model; tests/test_model.py
+     - yes
+   * - D8
+     - The test of the compiled model against its numpy mirror was skipped when openvaf
+       or ngspice was missing.
+     - low
+     - It fails, naming the missing tool.
+     - tests/test_model.py
      - yes

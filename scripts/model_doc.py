@@ -196,9 +196,9 @@ where the sweep slows from 50 to 10 mV/us, and the rise toward 0.3 V the transis
   0.02 % over 0.5 us) are left out of the fit.
 - The flag is placed by the fit where the transistors' flag rises on the staircase at each
   code, to the 10 mV of its levels; the model flag at other currents follows the power law
-  in the loss. On the comparison sweep the transistors' flag rises a few mV lower than on
-  the settled levels (the detector's delay at 10 mV/us), and the model's has no delay, so
-  flag_dv_mv is mostly positive.
+  in the loss. On the comparison sweep the transistors' flag rises 2 to 11 mV lower than
+  on the settled levels (the detector's delay at 10 mV/us), and the model's has no delay, so
+  flag_dv_mv is positive.
 - Storage is first order: the transistors' 500 uA step rings (V(dac) overshoots by 0.4 V
   for about 100 ns), which the model does not; tau gives the same 1 % settling time.
 - Droop is a relative rate (`droop`, 1/s), 0 by default. The droop bench measures 0.006 %/ms

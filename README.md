@@ -94,7 +94,10 @@ The project's own rows:
 | step on g from Sbp, 31 uA | 0.2 mV | -0.49 mV | ff_hot | extracted store | missed (pending; doc/failures.md) |
 | flag trip below vdd | 0.75 to 1.25 V | 1.10 to 1.19 V | all | schematic flag detector | met |
 | flag supply current | 2 uA | 1.29 uA | ff_hot | schematic flag detector | met |
-| output resistance fitted to the model | 80 MOhm | 120.6 MOhm | ff_hot | model fit to extracted core | met |
+| model's flag rise against the transistors', 10 mV/us | -20 to 20 mV | 10.8 mV | tt | model against extracted core (model bench at d33dd44) | met |
+| model's output resistance over the transistors', fresh fit | 0.9 to 1.1 | 0.9988 | ss_hot | model against extracted core (model bench at d33dd44) | met |
+| committed model card against the fresh fit | 0.5 % | 0.000 % | all | model (model bench at d33dd44) | met |
+| committed model card's output resistance over the transistors' | 0.9 to 1.1 | 0.9989 | ss_cold | model against extracted core (model bench at d33dd44) | met |
 | self-test around the model (done, pass) | 1, 1 | 1, 1 | all | model, logic event-driven | met |
 | self-test on the transistors (done, pass) | 1, 1 | 1, 1 | all | extracted core, logic event-driven | met |
 | OTA DC gain into the cascode | 66 dB | 81.0 dB | ff_hot | extracted OTA | met |
@@ -106,7 +109,8 @@ The project's own rows:
 The five planted faults are caught: S1's x-side PMOS gate on the wrong net in the store
 cell's schematic and layout (row ron_s1), S1 opening after Sdac in the logic (logic bench),
 a missing via between M1's gate and Cmem's top plate in the store layout (LVS), M3 drawn at
-0.45 um in place of 0.8 um (row model_rout, 52 MOhm at ff_hot), and the two test-load
+0.45 um in place of 0.8 um (row model_card_rout: the committed model card's output
+resistance reads 2.27 times the transistors' at tt), and the two test-load
 enables swapped in the self-test's bench around the model (row selftest_model). The drawn OTA is
 43.0 x 48.2 um (2082 um2, 108 fF of extracted wiring), the cascode 33.7 x 18.3 um (631 um2,
 47 fF) and the store cell 83.3 x 83.6 um (6964 um2, Cmem over the devices, 402 fF), all
@@ -202,6 +206,7 @@ clone. Runs that CI does not make, recorded in `doc/`:
 | `make noise` | noise estimate at 31 uA from .noise, four corners | `doc/noise.md` |
 | `make crossings` | block benches, testload and power at the crossings of supply, temperature and passives | `doc/crossings.md` |
 | `make plot` | picture of the drawn cells | `doc/layout.png` |
+| `make model-cards` | the model cards of the four corners and the model's defaults, from the model bench | `model/cards/`, `model/rubis.va` |
 | `make model-doc` | the model's fit at the four corners, and its plot | `doc/model.md`, `doc/model_tt.png` |
 | `make flow-picture` | the logic routed by the stock flow, and its picture | `doc/flow.md`, `doc/flow.png` |
 | `make selftest_gates` | the self-test bench on the synthesised gate netlist | `doc/selftest.md` |
