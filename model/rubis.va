@@ -42,7 +42,7 @@ module rubis_model(out, dac, flag, smp, stim, vdd, vss);
     parameter real e_copy = 0.00442829;              // relative error of the copy
     parameter real i_off = 1.1763e-07;               // offset of the copy (A)
     parameter real v0 = 1.5;                         // output voltage where the copy is fitted (V)
-    parameter real rout = 2.07688e+08 from (0:inf);  // output resistance (ohm)
+    parameter real rout = 2.07712e+08 from (0:inf);  // output resistance (ohm)
     parameter real vk0 = 0.0521293 from (0:inf);     // knee voltage at zero current (V)
     parameter real rk = 162.451 from [0:inf);        // knee voltage's growth with the current (ohm)
     parameter real nk0 = 3.26854 from [1:inf);       // sharpness of the knee at zero current
