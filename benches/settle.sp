@@ -19,13 +19,22 @@ xbias2 ibias2 vdd bench_bias
 xbias3 ibias3 vdd bench_bias
 xbias4 ibias4 vdd bench_bias
 
-* dac codes: the other code first, the channel's own from 2.53 us
-idac_fs ref_fs 0 pwl(0 0 100n 0 200n 31u 5.53u 31u 5.531u 500u)
-idac_low ref_low 0 pwl(0 0 100n 0 200n 500u 5.53u 500u 5.531u 31u)
-xdac1 ref_fs dac1 vdd bench_dac
-xdac2 ref_fs dac2 vdd bench_dac
-xdac3 ref_low dac3 vdd bench_dac
-xdac4 ref_low dac4 vdd bench_dac
+* dac codes: the other code first, the channel's own from 5.53 us; one reference source a
+* dac, since two reference diodes on one source split its current
+idac1 ref1 0 pwl(0 0 100n 0 200n 31u 5.53u 31u 5.531u 500u)
+idac2 ref2 0 pwl(0 0 100n 0 200n 31u 5.53u 31u 5.531u 500u)
+idac3 ref3 0 pwl(0 0 100n 0 200n 500u 5.53u 500u 5.531u 31u)
+idac4 ref4 0 pwl(0 0 100n 0 200n 500u 5.53u 500u 5.531u 31u)
+xdac1 ref1 line1 vdd bench_dac
+xdac2 ref2 line2 vdd bench_dac
+xdac3 ref3 line3 vdd bench_dac
+xdac4 ref4 line4 vdd bench_dac
+
+* stored-current sense
+vsdac1 line1 dac1 0
+vsdac2 line2 dac2 0
+vsdac3 line3 dac3 0
+vsdac4 line4 dac4 0
 
 * loads: 4 kohm to vdd
 vsout1 vdd l1 0
@@ -79,15 +88,25 @@ xlogic clk_short rst_n store_short stim lv_smp1 lv_bp1 lv_dac1 lv_out1 lv_park1
 + clk_long rst_n store_long stim lv_smp4 lv_bp4 lv_dac4 lv_out4 lv_park4 vdd_lv 0 rubis_phase_x4
 
 .control
-save v(stim) i(vsout1) i(vsout2) i(vsout3) i(vsout4)
+save v(stim) i(vsout1) i(vsout2) i(vsout3) i(vsout4) i(vsdac1) i(vsdac2) i(vsdac3) i(vsdac4)
++ v(xfs_short.p_smp) v(xfs_long.p_smp) v(xlow_short.p_smp) v(xlow_long.p_smp)
 tran 200n 18.5u
 let i_fs_short = i(vsout1)
 let i_fs_long = i(vsout2)
 let i_low_short = i(vsout3)
 let i_low_long = i(vsout4)
+let i_dac_fs_short = i(vsdac1)
+let i_dac_fs_long = i(vsdac2)
+let i_dac_low_short = i(vsdac3)
+let i_dac_low_long = i(vsdac4)
+let s1_fs_short = v(xfs_short.p_smp)
+let s1_fs_long = v(xfs_long.p_smp)
+let s1_low_short = v(xlow_short.p_smp)
+let s1_low_long = v(xlow_long.p_smp)
 let stim = v(stim)
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat i_fs_short i_fs_long i_low_short i_low_long stim
+wrdata settle.dat i_fs_short i_fs_long i_low_short i_low_long i_dac_fs_short i_dac_fs_long
++ i_dac_low_short i_dac_low_long s1_fs_short s1_fs_long s1_low_short s1_low_long stim
 .endc
 .end

@@ -220,11 +220,39 @@ def output_resistance(table):
     return {"rout_mohm": delta_voltage / delta_current / 1e6}
 
 
+# the codes that the storage-speed bench stores, and how far a stored current may lie from its
+# code before the bench is known to be wired wrong (two dacs on one source store half)
+SETTLE_CODES = {"fs": 500e-6, "low": 31e-6}
+STORED_TOLERANCE_PCT = 5
+
+
+def stored_current(table, channel, before):
+    """DAC line current over the 100 ns before the channel's S1 last opens ahead of `before`."""
+    time = column(table, "time")
+    switch = column(table, f"s1_{channel}")
+    opens = crossings(time, switch, logic_threshold(switch, f"s1_{channel}"), "fall")
+    opens = opens[opens < before]
+    if opens.size == 0:
+        raise MeasureError(f"{table.path}: s1_{channel} never opens before stim rises")
+    return window_mean(time, column(table, f"i_dac_{channel}"), float(opens[-1]), 100e-9)
+
+
 def settle_error(table):
     time = column(table, "time")
-    stim_end = falling_edge_of(table, "stim")
+    stim = column(table, "stim")
+    threshold = logic_threshold(stim, "stim")
+    stim_start = edge(time, stim, threshold, "rise", name="stim")
+    stim_end = edge(time, stim, threshold, "fall", after=stim_start, name="stim")
     figures = {}
-    for code in ("fs", "low"):
+    for code, value in SETTLE_CODES.items():
+        for length in ("short", "long"):
+            channel = f"{code}_{length}"
+            stored = stored_current(table, channel, stim_start)
+            if percent_error(stored, value) > STORED_TOLERANCE_PCT:
+                raise MeasureError(f"{table.path}: channel {channel} stored {stored * 1e6:.4g} uA, not within "
+                                   f"{STORED_TOLERANCE_PCT} % of its code {value * 1e6:.4g} uA")
+            figures[f"stored_{channel}_ua"] = stored * 1e6
+    for code in SETTLE_CODES:
         short = window_mean(time, column(table, f"i_{code}_short"), stim_end, 1e-6)
         long = window_mean(time, column(table, f"i_{code}_long"), stim_end, 1e-6)
         figures[f"err_{code}_pct"] = percent_error(short, long)

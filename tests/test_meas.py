@@ -166,16 +166,78 @@ def test_rout_step_below_noise_floor_fails():
 
 # settle
 
-def test_settle_known_both_orders():
+SETTLE_CHANNELS = ("fs_short", "fs_long", "low_short", "low_long")
+
+
+def settle_case(short_fs=495e-6, long_fs=500e-6, short_low=31e-6, long_low=31.31e-6, stored=None):
     time = np.linspace(0, 3e-6, 3001)
-    stim = pulse(time, 0.5e-6, 2.5e-6)
+    case = {"time": time, "stim": pulse(time, 1.5e-6, 2.5e-6),
+            "i_fs_short": np.full_like(time, short_fs), "i_fs_long": np.full_like(time, long_fs),
+            "i_low_short": np.full_like(time, short_low), "i_low_long": np.full_like(time, long_low)}
+    codes = {"fs": 500e-6, "low": 31e-6}
+    for number, channel in enumerate(SETTLE_CHANNELS):
+        code = codes[channel.split("_")[0]]
+        value = (stored or {}).get(channel, code)
+        other = codes["low" if channel.startswith("fs") else "fs"]
+        # the other code stored first, the own code to the second opening of S1, then the
+        # line current collapses; only the 100 ns before that opening count
+        opens = 1.0e-6 + 0.05e-6 * number
+        case[f"s1_{channel}"] = pulse(time, 0.1e-6, 0.4e-6, high=3.3) + pulse(time, 0.6e-6, opens, high=3.3)
+        case[f"i_dac_{channel}"] = np.where(time < 0.5e-6, other, np.where(time < opens + 5e-9, value, 2 * code))
+    return case
+
+
+def test_settle_known_both_orders():
     for short, long in ((495e-6, 500e-6), (505e-6, 500e-6)):
-        case = {"time": time, "stim": stim,
-                "i_fs_short": np.full_like(time, short), "i_fs_long": np.full_like(time, long),
-                "i_low_short": np.full_like(time, 31e-6), "i_low_long": np.full_like(time, 31.31e-6)}
-        figures = settle_error(Table("settle", case))
+        figures = settle_error(Table("settle", settle_case(short_fs=short, long_fs=long)))
         assert figures["err_fs_pct"] == pytest.approx(1.0, rel=1e-6)
         assert figures["err_low_pct"] == pytest.approx(100 * 0.31 / 31.31, rel=1e-6)
+
+
+def test_settle_prints_each_stored_current():
+    stored = {"fs_short": 510e-6, "fs_long": 490e-6, "low_short": 30e-6, "low_long": 32e-6}
+    figures = settle_error(Table("settle", settle_case(stored=stored)))
+    for channel, value in stored.items():
+        assert figures[f"stored_{channel}_ua"] == pytest.approx(value * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("channel, value", [("fs_short", 250e-6), ("fs_long", 253.5e-6),
+                                            ("low_short", 16.3e-6), ("low_long", 15.5e-6),
+                                            ("fs_long", 530e-6), ("low_short", 29.3e-6)])
+def test_settle_fails_on_a_wrong_stored_current(channel, value):
+    with pytest.raises(MeasureError, match=f"channel {channel} stored"):
+        settle_error(Table("settle", settle_case(stored={channel: value})))
+
+
+def test_settle_stored_current_needs_s1_to_open():
+    case = settle_case()
+    case["s1_low_long"] = np.zeros_like(case["time"])
+    with pytest.raises(MeasureError, match="s1_low_long never goes high"):
+        settle_error(Table("settle", case))
+    case = settle_case()
+    case["s1_fs_short"] = np.where(case["time"] < 1.6e-6, 3.3, 0.0)
+    with pytest.raises(MeasureError, match="s1_fs_short never opens"):
+        settle_error(Table("settle", case))
+
+
+def test_settle_garbled_file_fails(tmp_path):
+    path = write(tmp_path / "settle.dat", settle_case())
+    result = run("settle", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["stored_fs_short_ua"]) == pytest.approx(500, rel=1e-4)
+    assert float(lines["err_fs_pct"]) == pytest.approx(1.0, rel=1e-4)
+    text = path.read_text().splitlines()
+    text[40] = text[40].replace("e-04", "e-0A", 1)
+    path.write_text("\n".join(text) + "\n")
+    result = run("settle", str(tmp_path))
+    assert result.returncode != 0 and "line 41 is not numeric" in result.stderr
+    assert result.stdout == ""
+    case = settle_case()
+    del case["i_dac_low_long"]
+    write(tmp_path / "settle.dat", case)
+    result = run("settle", str(tmp_path))
+    assert result.returncode != 0 and "no column 'i_dac_low_long'" in result.stderr
 
 
 # files and command line
@@ -227,9 +289,8 @@ def test_cli_fails_loudly(tmp_path):
     write(tmp_path / "rout.dat", case)
     result = run("rout", str(tmp_path))
     assert result.returncode != 0 and "no column 'i_out'" in result.stderr
-    settle = {"time": np.linspace(0, 1e-6, 11), "stim": np.zeros(11)}
-    for name in ("i_fs_short", "i_fs_long", "i_low_short", "i_low_long"):
-        settle[name] = np.ones(11)
+    settle = settle_case()
+    settle["stim"] = np.zeros_like(settle["time"])
     write(tmp_path / "settle.dat", settle)
     result = run("settle", str(tmp_path))
     assert result.returncode != 0 and "stim never goes high" in result.stderr
