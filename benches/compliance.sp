@@ -1,4 +1,4 @@
-compliance: stored current while the output is swept from 1.5 V to 0 V, both codes
+compliance: stored current while the output is swept from 1.5 V to 0 V, both codes, slow and at the electrode's slew, each against a twin held at 1.5 V
 
 .include $ROOT/netlist/rubis.spice
 .include $ROOT/build/logic/rubis_phase_cosim.spice
@@ -12,19 +12,40 @@ compliance: stored current while the output is swept from 1.5 V to 0 V, both cod
 vdd vdd 0 pwl(0 0 100n {vdd})
 vlv vdd_lv 0 pwl(0 0 100n {vdd_lv})
 
-* bias and dac sources
+* bias and dac sources, one of each a channel; each code's twin stores from its own dac at
+* the same time as the swept channels, and its held current is the reference at every instant
 xbias_fs ibias_fs vdd bench_bias
+xbias_fs_fast ibias_fs_fast vdd bench_bias
+xbias_fs_twin ibias_fs_twin vdd bench_bias
 xbias_low ibias_low vdd bench_bias
+xbias_low_fast ibias_low_fast vdd bench_bias
+xbias_low_twin ibias_low_twin vdd bench_bias
 idac_fs ref_fs 0 pwl(0 0 100n 0 200n 500u)
+idac_fs_fast ref_fs_fast 0 pwl(0 0 100n 0 200n 500u)
+idac_fs_twin ref_fs_twin 0 pwl(0 0 100n 0 200n 500u)
 idac_low ref_low 0 pwl(0 0 100n 0 200n 31u)
+idac_low_fast ref_low_fast 0 pwl(0 0 100n 0 200n 31u)
+idac_low_twin ref_low_twin 0 pwl(0 0 100n 0 200n 31u)
 xdac_fs ref_fs dac_fs vdd bench_dac
+xdac_fs_fast ref_fs_fast dac_fs_fast vdd bench_dac
+xdac_fs_twin ref_fs_twin dac_fs_twin vdd bench_dac
 xdac_low ref_low dac_low vdd bench_dac
+xdac_low_fast ref_low_fast dac_low_fast vdd bench_dac
+xdac_low_twin ref_low_twin dac_low_twin vdd bench_dac
 
-* electrode forced from 1.5 V down to 0 V: 25 mV/us down to 0.45 V, then 2.5 mV/us through the
-* knee, where a faster ramp outruns the loop and loses current before vc reaches its swing
+* electrode forced from 1.5 V down to 0 V. Slow: 25 mV/us down to 0.45 V, then 2.5 mV/us
+* through the knee, where a faster ramp outruns the loop and loses current before vc reaches
+* its swing. Fast: 7.7 mV/us all the way, the slew of 500 uA into the 65 nF electrode
+* (31 uA slews it at only 0.48 mV/us, so there the fast sweep is a bound). Twins: 1.5 V
 vout out_src 0 pwl(0 0 100n 1.5 7u 1.5 49u 0.45 229u 0)
+vfast fast_src 0 pwl(0 0 100n 1.5 7u 1.5 202u 0)
+vtwin twin_src 0 pwl(0 0 100n 1.5)
 vsout_fs out_src out_fs 0
 vsout_low out_src out_low 0
+vsfast_fs fast_src out_fs_fast 0
+vsfast_low fast_src out_low_fast 0
+vstwin_fs twin_src out_fs_twin 0
+vstwin_low twin_src out_low_twin 0
 
 * clock only around each change of phase, 20 MHz, through a kit inverter, so it rests high and
 * rises 25 ns after each source pulse starts
@@ -45,25 +66,60 @@ xstore store store_in vdd_lv 0 sg13g2_buf_1
 xstim stim stim_in vdd_lv 0 sg13g2_buf_1
 vtl tl 0 0
 
-* the two channels' phase logic runs event-driven in one icarus simulation
-xfs vdd vdd_lv 0 out_fs dac_fs ibias_fs tl tl flag_fs lv_smp_fs lv_bp_fs lv_dac_fs lv_out_fs lv_park_fs rubis_core
-xlow vdd vdd_lv 0 out_low dac_low ibias_low tl tl flag_low lv_smp_low lv_bp_low lv_dac_low lv_out_low lv_park_low rubis_core
+* six channels, each with its own phase generator as on the chip (one kit buffer into each
+* level shifter), all in one icarus simulation on the same clock and inputs
+xfs vdd vdd_lv 0 out_fs dac_fs ibias_fs tl tl flag_fs
++ lv_smp_fs lv_bp_fs lv_dac_fs lv_out_fs lv_park_fs rubis_core
+xfs_fast vdd vdd_lv 0 out_fs_fast dac_fs_fast ibias_fs_fast tl tl flag_fs_fast
++ lv_smp_fs_fast lv_bp_fs_fast lv_dac_fs_fast lv_out_fs_fast lv_park_fs_fast rubis_core
+xfs_twin vdd vdd_lv 0 out_fs_twin dac_fs_twin ibias_fs_twin tl tl flag_fs_twin
++ lv_smp_fs_twin lv_bp_fs_twin lv_dac_fs_twin lv_out_fs_twin lv_park_fs_twin rubis_core
+xlow vdd vdd_lv 0 out_low dac_low ibias_low tl tl flag_low
++ lv_smp_low lv_bp_low lv_dac_low lv_out_low lv_park_low rubis_core
+xlow_fast vdd vdd_lv 0 out_low_fast dac_low_fast ibias_low_fast tl tl flag_low_fast
++ lv_smp_low_fast lv_bp_low_fast lv_dac_low_fast lv_out_low_fast lv_park_low_fast rubis_core
+xlow_twin vdd vdd_lv 0 out_low_twin dac_low_twin ibias_low_twin tl tl flag_low_twin
++ lv_smp_low_twin lv_bp_low_twin lv_dac_low_twin lv_out_low_twin lv_park_low_twin rubis_core
 xlogic clk rst_n store stim lv_smp_fs lv_bp_fs lv_dac_fs lv_out_fs lv_park_fs
-+ clk rst_n store stim lv_smp_low lv_bp_low lv_dac_low lv_out_low lv_park_low vdd_lv 0 rubis_phase_x2
++ clk rst_n store stim lv_smp_fs_fast lv_bp_fs_fast lv_dac_fs_fast lv_out_fs_fast lv_park_fs_fast
++ clk rst_n store stim lv_smp_fs_twin lv_bp_fs_twin lv_dac_fs_twin lv_out_fs_twin lv_park_fs_twin
++ clk rst_n store stim lv_smp_low lv_bp_low lv_dac_low lv_out_low lv_park_low
++ clk rst_n store stim lv_smp_low_fast lv_bp_low_fast lv_dac_low_fast lv_out_low_fast lv_park_low_fast
++ clk rst_n store stim lv_smp_low_twin lv_bp_low_twin lv_dac_low_twin lv_out_low_twin lv_park_low_twin
++ vdd_lv 0 rubis_phase_x6
 
 .control
-save v(out_src) i(vsout_fs) i(vsout_low) v(flag_fs) v(flag_low) v(xfs.vc) v(xlow.vc)
-tran 100n 229u 6u
-let v_out = v(out_src)
-let i_out = i(vsout_fs)
-let flag = v(flag_fs)
-let vc = v(xfs.vc)
+save v(out_src) v(fast_src) i(vsout_fs) i(vsout_low) i(vsfast_fs) i(vsfast_low) i(vstwin_fs) i(vstwin_low)
++ v(flag_fs) v(flag_low) v(flag_fs_fast) v(flag_low_fast) v(flag_fs_twin) v(flag_low_twin)
++ v(xfs.vc) v(xlow.vc) v(xfs_fast.vc) v(xlow_fast.vc)
+tran 100n 229u 6u 400n
 set wr_singlescale
 set wr_vecnames
-wrdata compliance_fs.dat v_out i_out flag vc
+let v_out = v(out_src)
+let i_out = i(vsout_fs)
+let i_twin = i(vstwin_fs)
+let flag = v(flag_fs)
+let flag_twin = v(flag_fs_twin)
+let vc = v(xfs.vc)
+wrdata compliance_fs.dat v_out i_out i_twin flag flag_twin vc
 let i_out = i(vsout_low)
+let i_twin = i(vstwin_low)
 let flag = v(flag_low)
+let flag_twin = v(flag_low_twin)
 let vc = v(xlow.vc)
-wrdata compliance_low.dat v_out i_out flag vc
+wrdata compliance_low.dat v_out i_out i_twin flag flag_twin vc
+let v_out = v(fast_src)
+let i_out = i(vsfast_fs)
+let i_twin = i(vstwin_fs)
+let flag = v(flag_fs_fast)
+let flag_twin = v(flag_fs_twin)
+let vc = v(xfs_fast.vc)
+wrdata compliance_fs_fast.dat v_out i_out i_twin flag flag_twin vc
+let i_out = i(vsfast_low)
+let i_twin = i(vstwin_low)
+let flag = v(flag_low_fast)
+let flag_twin = v(flag_low_twin)
+let vc = v(xlow_fast.vc)
+wrdata compliance_low_fast.dat v_out i_out i_twin flag flag_twin vc
 .endc
 .end

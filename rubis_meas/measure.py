@@ -118,13 +118,37 @@ def copy_error(table):
     return figures
 
 
+# a twin stores the same code as its swept channel from a dac of its own, so at the start
+# of the sweep the two agree far closer than this; a wider gap is a wrong code or a wrong column
+TWIN_TOLERANCE_PCT = 1
+# with the output below 0.3 V the swept channel cannot carry more than its twin (its output
+# resistance gives a few nA at most); more than this means the two columns are swapped
+NEGATIVE_LOSS_PCT = 0.5
+
+
 class Sweep:
+    """One channel swept down from 1.5 V beside its twin, held at 1.5 V through the sweep."""
+
     def __init__(self, table):
         self.time = column(table, "time")
         self.voltage = column(table, "v_out")
         self.current = column(table, "i_out")
+        self.twin = column(table, "i_twin")
+        self.flag = column(table, "flag")
+        self.twin_flag = column(table, "flag_twin")
         self.path = getattr(table, "path", "sweep")
         self.top = int(np.argmax(self.voltage))
+        self.start = self.time_at(1.5)
+        swept, twin = self.currents_at(self.start)
+        if twin <= 0:
+            raise MeasureError(f"{self.path}: twin current at the start of the sweep is {twin:.6g} A, not positive")
+        if percent_error(swept, twin) > TWIN_TOLERANCE_PCT:
+            raise MeasureError(f"{self.path}: swept channel {swept * 1e6:.6g} uA and twin {twin * 1e6:.6g} uA "
+                               f"differ by more than {TWIN_TOLERANCE_PCT} % at the start of the sweep")
+        self.threshold = logic_threshold(self.flag, f"{self.path}: flag")
+        late = self.time >= self.start
+        if np.max(self.twin_flag[late]) >= self.threshold:
+            raise MeasureError(f"{self.path}: the twin's flag rises during the sweep, so it is no reference")
 
     def time_at(self, level):
         voltage = self.voltage[self.top:]
@@ -136,37 +160,42 @@ class Sweep:
         fraction = (level - self.voltage[k]) / (self.voltage[k + 1] - self.voltage[k])
         return float(self.time[k] + fraction * (self.time[k + 1] - self.time[k]))
 
-    def current_at(self, level):
-        return float(np.interp(self.time_at(level), self.time, self.current))
+    def currents_at(self, time):
+        return float(np.interp(time, self.time, self.current)), float(np.interp(time, self.time, self.twin))
+
+    def error_at(self, level):
+        """Swept current's departure from its twin's at the instant the output passes level, in %."""
+        swept, twin = self.currents_at(self.time_at(level))
+        return percent_error(swept, twin)
 
 
 def flag_trip(table):
+    """Output voltage at the flag's rise, and the current lost there against the twin, in %."""
     sweep = Sweep(table)
-    flag = column(table, "flag")
-    start = sweep.time_at(1.5)
-    threshold = logic_threshold(flag, f"{sweep.path}: flag")
-    if np.interp(start, sweep.time, flag) >= threshold:
+    if np.interp(sweep.start, sweep.time, sweep.flag) >= sweep.threshold:
         raise MeasureError(f"{sweep.path}: flag is already high at the start of the sweep")
-    trip = edge(sweep.time, flag, threshold, "rise", after=start, name=f"{sweep.path}: flag")
+    trip = edge(sweep.time, sweep.flag, sweep.threshold, "rise", after=sweep.start, name=f"{sweep.path}: flag")
     trip_voltage = float(np.interp(trip, sweep.time, sweep.voltage))
-    full = sweep.current_at(1.5)
-    if full <= 0:
-        raise MeasureError(f"{sweep.path}: current at 1.5 V is {full:.6g} A, not positive")
-    loss = 100 * (full - sweep.current_at(trip_voltage)) / full
+    swept, twin = sweep.currents_at(trip)
+    loss = 100 * (twin - swept) / twin
+    if loss < -NEGATIVE_LOSS_PCT:
+        raise MeasureError(f"{sweep.path}: swept channel carries {-loss:.3g} % more than its twin at the flag "
+                           f"(twin and swept columns swapped?)")
     return trip_voltage, loss
 
 
-def headroom(table):
+def headroom(table, suffix=""):
     sweep = Sweep(table)
-    full = sweep.current_at(1.5)
-    return {"hr_err_pct": percent_error(sweep.current_at(0.3), full),
-            "hr150_err_pct": percent_error(sweep.current_at(0.15), full)}
+    return {f"hr_err{suffix}_pct": sweep.error_at(0.3), f"hr150_err{suffix}_pct": sweep.error_at(0.15)}
 
 
-def compliance(table_fs, table_low):
-    figures = headroom(table_fs)
-    figures["flag_fs_v"], figures["flag_fs_loss_pct"] = flag_trip(table_fs)
-    figures["flag_low_v"], figures["flag_low_loss_pct"] = flag_trip(table_low)
+def compliance(table_fs, table_low, table_fs_fast, table_low_fast):
+    """Rows' figures from the slow sweeps; the sweeps at the electrode's slew get names of their own."""
+    figures = {}
+    for suffix, fs, low in (("", table_fs, table_low), ("_fast", table_fs_fast, table_low_fast)):
+        figures.update(headroom(fs, suffix))
+        figures[f"flag_fs{suffix}_v"], figures[f"flag_fs_loss{suffix}_pct"] = flag_trip(fs)
+        figures[f"flag_low{suffix}_v"], figures[f"flag_low_loss{suffix}_pct"] = flag_trip(low)
     return figures
 
 
@@ -224,17 +253,30 @@ def output_resistance(table):
 # code before the bench is known to be wired wrong (two dacs on one source store half)
 SETTLE_CODES = {"fs": 500e-6, "low": 31e-6}
 STORED_TOLERANCE_PCT = 5
+# storage lengths: 500 ns (the rows), 5 us (their reference) and 250 ns (printed only). After
+# 250 ns the line current has not settled to the code, so there only the first storage (2 us of
+# the other code) tells whether the channel's dac is wired right
+SETTLE_LENGTHS = ("short", "long", "250ns")
+SETTLED_LENGTHS = ("short", "long")
 
 
-def stored_current(table, channel, before):
-    """DAC line current over the 100 ns before the channel's S1 last opens ahead of `before`."""
+def line_currents(table, channel, before):
+    """DAC line current over the 100 ns before each opening of the channel's S1 ahead of `before`."""
     time = column(table, "time")
     switch = column(table, f"s1_{channel}")
     opens = crossings(time, switch, logic_threshold(switch, f"s1_{channel}"), "fall")
     opens = opens[opens < before]
-    if opens.size == 0:
-        raise MeasureError(f"{table.path}: s1_{channel} never opens before stim rises")
-    return window_mean(time, column(table, f"i_dac_{channel}"), float(opens[-1]), 100e-9)
+    if opens.size < 2:
+        raise MeasureError(f"{table.path}: s1_{channel} does not open twice before stim rises (the other "
+                           f"code, then the own): {opens.size} openings")
+    line = column(table, f"i_dac_{channel}")
+    return [window_mean(time, line, float(instant), 100e-9) for instant in opens]
+
+
+def check_stored(table, channel, stored, value):
+    if percent_error(stored, value) > STORED_TOLERANCE_PCT:
+        raise MeasureError(f"{table.path}: channel {channel} stored {stored * 1e6:.4g} uA, not within "
+                           f"{STORED_TOLERANCE_PCT} % of the code {value * 1e6:.4g} uA")
 
 
 def settle_error(table):
@@ -245,17 +287,21 @@ def settle_error(table):
     stim_end = edge(time, stim, threshold, "fall", after=stim_start, name="stim")
     figures = {}
     for code, value in SETTLE_CODES.items():
-        for length in ("short", "long"):
+        other = next(level for name, level in SETTLE_CODES.items() if name != code)
+        for length in SETTLE_LENGTHS:
             channel = f"{code}_{length}"
-            stored = stored_current(table, channel, stim_start)
-            if percent_error(stored, value) > STORED_TOLERANCE_PCT:
-                raise MeasureError(f"{table.path}: channel {channel} stored {stored * 1e6:.4g} uA, not within "
-                                   f"{STORED_TOLERANCE_PCT} % of its code {value * 1e6:.4g} uA")
-            figures[f"stored_{channel}_ua"] = stored * 1e6
+            currents = line_currents(table, channel, stim_start)
+            check_stored(table, channel, currents[0], other)
+            figures[f"other_{channel}_ua"] = currents[0] * 1e6
+            if length in SETTLED_LENGTHS:
+                check_stored(table, channel, currents[-1], value)
+                figures[f"stored_{channel}_ua"] = currents[-1] * 1e6
     for code in SETTLE_CODES:
-        short = window_mean(time, column(table, f"i_{code}_short"), stim_end, 1e-6)
         long = window_mean(time, column(table, f"i_{code}_long"), stim_end, 1e-6)
+        short = window_mean(time, column(table, f"i_{code}_short"), stim_end, 1e-6)
+        quarter = window_mean(time, column(table, f"i_{code}_250ns"), stim_end, 1e-6)
         figures[f"err_{code}_pct"] = percent_error(short, long)
+        figures[f"err_{code}_250ns_pct"] = percent_error(quarter, long)
     return figures
 
 
@@ -342,4 +388,49 @@ def good_cycles(table):
         for name in ("end_pct", "charge_pct", "off_ua", "flag_v"):
             if name in cycle:
                 figures[f"cycle{number}_{name}"] = cycle[name]
+    return figures
+
+
+# hold droop: each late channel against the twin, stimulated at once after the same store
+DROOP_CODE = 31e-6
+DROOP_CASES = ("out03", "out15", "outvdd")
+# the twin's current carries its copy error and the bench dac's mirror error (a few % at
+# 31 uA); a half or a wrong code lies far outside this
+DROOP_CODE_TOLERANCE_PCT = 10
+MINIMUM_HOLD = 0.5e-3
+# each current is the mean over the 10th microsecond after S2 closes, when the loop has settled
+DROOP_READ = 10e-6
+DROOP_WINDOW = 1e-6
+
+
+def stimulated_current(table, channel):
+    """When S2 closes, and the current over the window that ends DROOP_READ later."""
+    time = column(table, "time")
+    switch = column(table, f"s2_{channel}")
+    closes = edge(time, switch, logic_threshold(switch, f"s2_{channel}"), "rise", name=f"s2_{channel}")
+    return closes, window_mean(time, column(table, f"i_{channel}"), closes + DROOP_READ, DROOP_WINDOW)
+
+
+def droop(table):
+    """Drift of each held current against the twin, in % a millisecond, and the worst of them."""
+    time = column(table, "time")
+    start, reference = stimulated_current(table, "low_twin")
+    if percent_error(reference, DROOP_CODE) > DROOP_CODE_TOLERANCE_PCT:
+        raise MeasureError(f"{table.path}: twin carries {reference * 1e6:.4g} uA, not within "
+                           f"{DROOP_CODE_TOLERANCE_PCT} % of the code {DROOP_CODE * 1e6:.4g} uA")
+    figures = {"twin_ua": reference * 1e6}
+    drifts = []
+    for case in DROOP_CASES:
+        channel = f"low_{case}"
+        closes, current = stimulated_current(table, channel)
+        hold = closes - start
+        if hold < MINIMUM_HOLD:
+            raise MeasureError(f"{table.path}: {channel} is stimulated {hold * 1e6:.4g} us after the twin, "
+                               f"not {MINIMUM_HOLD * 1e3:.4g} ms or more")
+        drift = 100 * (current - reference) / reference / (hold / 1e-3)
+        figures[f"{channel}_pct"] = drift
+        # x as it floats at the end of the hold
+        figures[f"x_{channel}_v"] = float(np.interp(closes - 100e-9, time, column(table, f"x_{channel}")))
+        drifts.append(abs(drift))
+    figures["droop_low_pct"] = max(drifts)
     return figures

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Write the event-driven views of the phase logic for ngspice.
 
-Each subcircuit runs one, two or four channels' gate-level logic in a single d_cosim
+Each subcircuit runs one, two, four or six channels' gate-level logic in a single d_cosim
 instance (benches/rubis_phase_bank.v compiled by Icarus), with kit cells at its edges:
 every input pin is loaded by one kit buffer and read by an adc_bridge, and every output
 is a dac_bridge edge into a kit buffer that drives the level shifter.
@@ -17,7 +17,7 @@ from pathlib import Path
 
 INPUTS = ["clk", "rst_n", "store", "stim"]
 OUTPUTS = ["p_smp", "p_bp", "p_dac", "p_out", "p_park"]
-NAMES = {1: "rubis_phase", 2: "rubis_phase_x2", 4: "rubis_phase_x4"}
+NAMES = {1: "rubis_phase", 2: "rubis_phase_x2", 4: "rubis_phase_x4", 6: "rubis_phase_x6"}
 
 
 def pin(name, channel, channels):

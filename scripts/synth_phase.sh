@@ -46,9 +46,9 @@ yosys -q -l "$out/synth.log" -p "
 } > "$out/rubis_phase.v"
 rm -f "$out/rubis_phase.v.body"
 
-# event-driven views for d_cosim, one, two and four channels in one icarus run; iverilog's
+# event-driven views for d_cosim, one, two, four and six channels in one icarus run; iverilog's
 # "sorry" lines on the cells' specify blocks go to the log
-for channels in 1 2 4; do
+for channels in 1 2 4 6; do
   iverilog -g2012 -s rubis_phase_bank -Prubis_phase_bank.CHANNELS=$channels \
     -o "$out/rubis_phase_x$channels.vvp" "$root/benches/rubis_phase_bank.v" "$out/rubis_phase.v" \
     "$cells/verilog/sg13g2_stdcell.v" "$cells/verilog/sg13g2_udp.v" 2> "$out/iverilog.log" \

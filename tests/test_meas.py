@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rubis_meas.measure import (MeasureError, Table, compliance, copy_error, edge, flag_trip, good_cycles,
+from rubis_meas.measure import (MeasureError, Table, compliance, copy_error, droop, edge, flag_trip, good_cycles,
                                 output_resistance, read_table, settle_error, window_mean)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -83,14 +83,22 @@ def test_copy_error_needs_falling_stim():
 
 # compliance
 
-def sweep_case(trip, loss_at_trip, slope=0.0, flag_start=0.0):
+def sweep_case(trip, loss_at_trip, slope=0.0, flag_start=0.0, drift=0.0, code=500e-6):
     voltage = np.linspace(1.5, 0, 15001)
     time = np.linspace(0, 1e-3, voltage.size)
     knee = np.where(voltage < 0.3, loss_at_trip * ((0.3 - voltage) / (0.3 - trip)) ** 2, 0.0)
-    current = 500e-6 * (1 + slope * (voltage - 1.5) - knee)
+    # the held current drifts by the share drift over the sweep, in both channels alike
+    twin = code * (1 + drift * time / time[-1])
+    current = twin * (1 + slope * (voltage - 1.5) - knee)
     flag = np.clip((trip + 0.01 - voltage) / 0.02, 0, 1) * 1.2
     flag = np.maximum(flag, flag_start)
-    return {"time": time, "v_out": voltage, "i_out": current, "flag": flag}
+    return {"time": time, "v_out": voltage, "i_out": current, "i_twin": twin, "flag": flag,
+            "flag_twin": np.zeros_like(time)}
+
+
+def compliance_tables(fs=(0.21, 0.034), low=(0.12, 0.02), fs_fast=(0.24, 0.041), low_fast=(0.15, 0.028)):
+    return [Table(name, sweep_case(*case, code=500e-6 if name.startswith("fs") else 31e-6))
+            for name, case in (("fs", fs), ("low", low), ("fs_fast", fs_fast), ("low_fast", low_fast))]
 
 
 def test_flag_trip_known():
@@ -99,15 +107,75 @@ def test_flag_trip_known():
     assert loss == pytest.approx(3.4, abs=0.01)
 
 
+@pytest.mark.parametrize("drift", [0.0027, -0.0027, 0.02])
+def test_twin_cancels_a_drifting_reference(drift):
+    case = sweep_case(0.12, 0.0466, drift=drift, code=31e-6)
+    voltage, loss = flag_trip(Table("low", case))
+    assert voltage == pytest.approx(0.12, abs=1e-4)
+    assert loss == pytest.approx(4.66, abs=0.01)
+    # the old reference, the swept current at 1.5 V, reads the drift as loss or gain
+    trip = np.interp(-0.12, -case["v_out"], case["time"])
+    naive = 100 * (1 - np.interp(trip, case["time"], case["i_out"]) / case["i_out"][0])
+    assert abs(naive - loss) > 0.2
+
+
+def test_headroom_against_the_twin_at_the_same_instant():
+    figures = compliance(*compliance_tables())
+    drifting = compliance(*[Table(table.path, sweep_case(*case, drift=0.01, code=code)) for table, case, code in
+                            zip(compliance_tables(), ((0.21, 0.034), (0.12, 0.02), (0.24, 0.041), (0.15, 0.028)),
+                                (500e-6, 31e-6, 500e-6, 31e-6))])
+    assert figures["hr_err_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["hr150_err_pct"] == pytest.approx(3.4 * (0.15 / 0.09) ** 2, abs=0.01)
+    for name, value in figures.items():
+        assert drifting[name] == pytest.approx(value, abs=1e-3)
+
+
 def test_compliance_known_and_distinct_channels():
-    figures = compliance(Table("fs", sweep_case(0.21, 0.034, slope=0.01)),
-                         Table("low", sweep_case(0.12, 0.02)))
+    tables = compliance_tables()
+    tables[0] = Table("fs", sweep_case(0.21, 0.034, slope=0.01))
+    figures = compliance(*tables)
     assert figures["hr_err_pct"] == pytest.approx(1.2, abs=1e-3)
     assert figures["hr150_err_pct"] == pytest.approx(1.35 + 3.4 * (0.15 / 0.09) ** 2, abs=0.01)
     assert figures["flag_fs_v"] == pytest.approx(0.21, abs=1e-4)
     assert figures["flag_fs_loss_pct"] == pytest.approx(100 * (0.01 * 1.29 + 0.034), abs=0.01)
     assert figures["flag_low_v"] == pytest.approx(0.12, abs=1e-4)
     assert figures["flag_low_loss_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["hr150_err_fast_pct"] == pytest.approx(4.1 * (0.15 / 0.06) ** 2, abs=0.01)
+    assert figures["flag_fs_fast_v"] == pytest.approx(0.24, abs=1e-4)
+    assert figures["flag_fs_loss_fast_pct"] == pytest.approx(4.1, abs=0.01)
+    assert figures["flag_low_fast_v"] == pytest.approx(0.15, abs=1e-4)
+    assert figures["flag_low_loss_fast_pct"] == pytest.approx(2.8, abs=0.01)
+
+
+def test_compliance_channels_in_both_orders():
+    fs, low, fs_fast, low_fast = compliance_tables()
+    figures = compliance(fs, low, fs_fast, low_fast)
+    swapped = compliance(low, fs, low_fast, fs_fast)
+    for code, other in (("fs", "low"), ("low", "fs")):
+        for suffix in ("", "_fast"):
+            assert swapped[f"flag_{code}{suffix}_v"] == figures[f"flag_{other}{suffix}_v"]
+            assert swapped[f"flag_{code}_loss{suffix}_pct"] == figures[f"flag_{other}_loss{suffix}_pct"]
+    slow_first = compliance(fs_fast, low_fast, fs, low)
+    assert slow_first["flag_fs_loss_pct"] == pytest.approx(4.1, abs=0.01)
+    assert slow_first["flag_fs_loss_fast_pct"] == pytest.approx(3.4, abs=0.01)
+
+
+def test_swapped_twin_and_swept_columns_fail():
+    case = sweep_case(0.12, 0.0466, code=31e-6)
+    case["i_out"], case["i_twin"] = case["i_twin"], case["i_out"]
+    with pytest.raises(MeasureError, match="swapped"):
+        flag_trip(Table("low", case))
+
+
+def test_twin_must_hold_its_code_and_its_compliance():
+    case = sweep_case(0.21, 0.034)
+    case["i_twin"] = case["i_twin"] / 2
+    with pytest.raises(MeasureError, match="differ by more than"):
+        flag_trip(Table("fs", case))
+    case = sweep_case(0.21, 0.034)
+    case["flag_twin"] = case["flag"]
+    with pytest.raises(MeasureError, match="twin's flag rises"):
+        flag_trip(Table("fs", case))
 
 
 def test_flag_first_rise_wins():
@@ -126,6 +194,31 @@ def test_flag_high_at_start_or_never():
     case["flag"] = np.zeros_like(case["flag"])
     with pytest.raises(MeasureError, match="never goes high"):
         flag_trip(Table("fs", case))
+
+
+def test_compliance_garbled_or_missing_files_fail(tmp_path):
+    for table in compliance_tables():
+        write(tmp_path / f"compliance_{table.path}.dat", table)
+    result = run("compliance", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["flag_low_loss_pct"]) == pytest.approx(2.0, abs=0.01)
+    assert float(lines["flag_low_loss_fast_pct"]) == pytest.approx(2.8, abs=0.01)
+    (tmp_path / "compliance_low_fast.dat").unlink()
+    result = run("compliance", str(tmp_path))
+    assert result.returncode != 0 and "compliance_low_fast.dat: file not found" in result.stderr
+    assert result.stdout == ""
+    case = compliance_tables()[3]
+    del case["i_twin"]
+    write(tmp_path / "compliance_low_fast.dat", case)
+    result = run("compliance", str(tmp_path))
+    assert result.returncode != 0 and "no column 'i_twin'" in result.stderr
+    path = tmp_path / "compliance_fs.dat"
+    text = path.read_text().splitlines()
+    text[100] = " ".join(text[100].split()[:-1])
+    path.write_text("\n".join(text) + "\n")
+    result = run("compliance", str(tmp_path))
+    assert result.returncode != 0 and "line 101 has 5 fields, expected 6" in result.stderr
 
 
 # output resistance
@@ -166,19 +259,21 @@ def test_rout_step_below_noise_floor_fails():
 
 # settle
 
-SETTLE_CHANNELS = ("fs_short", "fs_long", "low_short", "low_long")
+SETTLE_CHANNELS = ("fs_short", "fs_long", "low_short", "low_long", "fs_250ns", "low_250ns")
 
 
-def settle_case(short_fs=495e-6, long_fs=500e-6, short_low=31e-6, long_low=31.31e-6, stored=None):
+def settle_case(short_fs=495e-6, long_fs=500e-6, short_low=31e-6, long_low=31.31e-6, quarter_fs=450e-6,
+                quarter_low=29e-6, stored=None, first=None):
     time = np.linspace(0, 3e-6, 3001)
     case = {"time": time, "stim": pulse(time, 1.5e-6, 2.5e-6),
             "i_fs_short": np.full_like(time, short_fs), "i_fs_long": np.full_like(time, long_fs),
-            "i_low_short": np.full_like(time, short_low), "i_low_long": np.full_like(time, long_low)}
+            "i_low_short": np.full_like(time, short_low), "i_low_long": np.full_like(time, long_low),
+            "i_fs_250ns": np.full_like(time, quarter_fs), "i_low_250ns": np.full_like(time, quarter_low)}
     codes = {"fs": 500e-6, "low": 31e-6}
     for number, channel in enumerate(SETTLE_CHANNELS):
         code = codes[channel.split("_")[0]]
         value = (stored or {}).get(channel, code)
-        other = codes["low" if channel.startswith("fs") else "fs"]
+        other = (first or {}).get(channel, codes["low" if channel.startswith("fs") else "fs"])
         # the other code stored first, the own code to the second opening of S1, then the
         # line current collapses; only the 100 ns before that opening count
         opens = 1.0e-6 + 0.05e-6 * number
@@ -194,11 +289,33 @@ def test_settle_known_both_orders():
         assert figures["err_low_pct"] == pytest.approx(100 * 0.31 / 31.31, rel=1e-6)
 
 
+def test_settle_250ns_known_both_orders():
+    figures = settle_error(Table("settle", settle_case()))
+    assert figures["err_fs_250ns_pct"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["err_low_250ns_pct"] == pytest.approx(100 * 2.31 / 31.31, rel=1e-6)
+    # against the 5 us storage, never against the 500 ns one
+    figures = settle_error(Table("settle", settle_case(short_fs=450e-6, quarter_fs=495e-6)))
+    assert figures["err_fs_250ns_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["err_fs_pct"] == pytest.approx(10.0, rel=1e-6)
+    figures = settle_error(Table("settle", settle_case(quarter_fs=1000e-6, quarter_low=35e-6)))
+    assert figures["err_fs_250ns_pct"] == pytest.approx(100.0, rel=1e-6)
+    assert figures["err_low_250ns_pct"] == pytest.approx(100 * 3.69 / 31.31, rel=1e-6)
+
+
 def test_settle_prints_each_stored_current():
-    stored = {"fs_short": 510e-6, "fs_long": 490e-6, "low_short": 30e-6, "low_long": 32e-6}
-    figures = settle_error(Table("settle", settle_case(stored=stored)))
+    stored = {"fs_short": 510e-6, "fs_long": 490e-6, "low_short": 30e-6, "low_long": 32e-6,
+              "fs_250ns": 470e-6, "low_250ns": 33.1e-6}
+    first = {"fs_short": 30e-6, "fs_long": 32e-6, "low_short": 510e-6, "low_long": 490e-6,
+             "fs_250ns": 30.5e-6, "low_250ns": 505e-6}
+    figures = settle_error(Table("settle", settle_case(stored=stored, first=first)))
+    for channel, value in first.items():
+        assert figures[f"other_{channel}_ua"] == pytest.approx(value * 1e6, rel=1e-3)
     for channel, value in stored.items():
-        assert figures[f"stored_{channel}_ua"] == pytest.approx(value * 1e6, rel=1e-3)
+        if channel.endswith("250ns"):
+            # unsettled after 250 ns, so neither checked nor printed
+            assert f"stored_{channel}_ua" not in figures
+        else:
+            assert figures[f"stored_{channel}_ua"] == pytest.approx(value * 1e6, rel=1e-3)
 
 
 @pytest.mark.parametrize("channel, value", [("fs_short", 250e-6), ("fs_long", 253.5e-6),
@@ -209,14 +326,26 @@ def test_settle_fails_on_a_wrong_stored_current(channel, value):
         settle_error(Table("settle", settle_case(stored={channel: value})))
 
 
-def test_settle_stored_current_needs_s1_to_open():
+@pytest.mark.parametrize("channel, value", [("fs_250ns", 15.5e-6), ("low_250ns", 250e-6),
+                                            ("fs_short", 15.5e-6), ("low_long", 253.5e-6),
+                                            ("fs_250ns", 500e-6), ("low_250ns", 31e-6)])
+def test_settle_fails_on_a_wrong_first_storage(channel, value):
+    with pytest.raises(MeasureError, match=f"channel {channel} stored"):
+        settle_error(Table("settle", settle_case(first={channel: value})))
+
+
+def test_settle_stored_current_needs_s1_to_open_twice():
     case = settle_case()
     case["s1_low_long"] = np.zeros_like(case["time"])
     with pytest.raises(MeasureError, match="s1_low_long never goes high"):
         settle_error(Table("settle", case))
     case = settle_case()
     case["s1_fs_short"] = np.where(case["time"] < 1.6e-6, 3.3, 0.0)
-    with pytest.raises(MeasureError, match="s1_fs_short never opens"):
+    with pytest.raises(MeasureError, match="s1_fs_short does not open twice.*: 0 openings"):
+        settle_error(Table("settle", case))
+    case = settle_case()
+    case["s1_low_250ns"] = pulse(case["time"], 0.6e-6, 1.25e-6, high=3.3)
+    with pytest.raises(MeasureError, match="s1_low_250ns does not open twice.*: 1 openings"):
         settle_error(Table("settle", case))
 
 
@@ -227,6 +356,7 @@ def test_settle_garbled_file_fails(tmp_path):
     lines = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(lines["stored_fs_short_ua"]) == pytest.approx(500, rel=1e-4)
     assert float(lines["err_fs_pct"]) == pytest.approx(1.0, rel=1e-4)
+    assert float(lines["err_low_250ns_pct"]) == pytest.approx(100 * 2.31 / 31.31, rel=1e-4)
     text = path.read_text().splitlines()
     text[40] = text[40].replace("e-04", "e-0A", 1)
     path.write_text("\n".join(text) + "\n")
@@ -238,6 +368,112 @@ def test_settle_garbled_file_fails(tmp_path):
     write(tmp_path / "settle.dat", case)
     result = run("settle", str(tmp_path))
     assert result.returncode != 0 and "no column 'i_dac_low_long'" in result.stderr
+    case = settle_case()
+    del case["i_low_250ns"]
+    write(tmp_path / "settle.dat", case)
+    result = run("settle", str(tmp_path))
+    assert result.returncode != 0 and "no column 'i_low_250ns'" in result.stderr
+
+
+# hold droop
+
+DROOP_CHANNELS = ("low_twin", "low_out03", "low_out15", "low_outvdd")
+
+
+def droop_case(drifts=None, hold=1e-3, twin=31e-6):
+    """Twin stimulated at 5 us, the others after hold more; each current scaled by 1 + drift * hold."""
+    time = np.concatenate((np.linspace(0, 20e-6, 4001), np.linspace(21e-6, hold, 200),
+                           hold + np.linspace(1e-6, 20e-6, 3801)))
+    case = {"time": time}
+    for number, channel in enumerate(DROOP_CHANNELS):
+        late = channel != "low_twin"
+        start = 5e-6 + (hold if late else 0)
+        level = 31e-6 * (1 + (drifts or {}).get(channel, 0.0) / 100 * hold / 1e-3) if late else twin
+        # the loop settles within the first 2 us of S2 closed, and the currents read from the
+        # 9th to the 10th; a later 30 % step shows a window taken too late
+        shape = np.where(time < start + 2e-6, 1.3, np.where(time < start + 10.2e-6, 1.0, 0.7))
+        case[f"s2_{channel}"] = np.where(time > start, 3.3, 0.0)
+        case[f"i_{channel}"] = np.where(time > start, level * shape, 0.0)
+        if late:
+            case[f"x_{channel}"] = np.where(time < start, 0.1 * number, 1.5)
+    return case
+
+
+def test_droop_known():
+    drifts = {"low_out03": 1.2, "low_out15": -0.4, "low_outvdd": 0.7}
+    figures = droop(Table("droop", droop_case(drifts)))
+    for channel, value in drifts.items():
+        assert figures[f"{channel}_pct"] == pytest.approx(value, rel=1e-3)
+    assert figures["droop_low_pct"] == pytest.approx(1.2, rel=1e-3)
+    assert figures["twin_ua"] == pytest.approx(31, rel=1e-6)
+    assert figures["x_low_out03_v"] == pytest.approx(0.1, abs=1e-6)
+    assert figures["x_low_outvdd_v"] == pytest.approx(0.3, abs=1e-6)
+
+
+def test_droop_sign_follows_the_late_channel():
+    figures = droop(Table("droop", droop_case({"low_out15": -2.5})))
+    assert figures["low_out15_pct"] == pytest.approx(-2.5, rel=1e-3)
+    assert figures["droop_low_pct"] == pytest.approx(2.5, rel=1e-3)
+    # a late channel that gained against a twin which was itself 2 % high reads the difference
+    figures = droop(Table("droop", droop_case({"low_out15": 1.0}, twin=31.62e-6)))
+    assert figures["low_out15_pct"] == pytest.approx(100 * (31.31 / 31.62 - 1), rel=1e-3)
+
+
+def test_droop_is_per_millisecond():
+    figures = droop(Table("droop", droop_case({"low_out15": 1.2}, hold=2e-3)))
+    assert figures["low_out15_pct"] == pytest.approx(1.2, rel=1e-3)
+    with pytest.raises(MeasureError, match="not 0.5 ms or more"):
+        droop(Table("droop", droop_case(hold=0.2e-3)))
+
+
+@pytest.mark.parametrize("first, second", [("low_out03", "low_outvdd"), ("low_outvdd", "low_out03"),
+                                           ("low_out15", "low_out03")])
+def test_droop_worst_in_either_order(first, second):
+    figures = droop(Table("droop", droop_case({first: -1.9, second: 0.6})))
+    assert figures["droop_low_pct"] == pytest.approx(1.9, rel=1e-3)
+    figures = droop(Table("droop", droop_case({first: 0.6, second: -1.9})))
+    assert figures["droop_low_pct"] == pytest.approx(1.9, rel=1e-3)
+
+
+def test_droop_twin_of_the_wrong_code_fails():
+    with pytest.raises(MeasureError, match="twin carries 15.5 uA"):
+        droop(Table("droop", droop_case(twin=15.5e-6)))
+    with pytest.raises(MeasureError, match="twin carries 500 uA"):
+        droop(Table("droop", droop_case(twin=500e-6)))
+
+
+def test_droop_needs_each_stimulation():
+    case = droop_case()
+    case["s2_low_out15"] = np.zeros_like(case["time"])
+    with pytest.raises(MeasureError, match="s2_low_out15 never goes high"):
+        droop(Table("droop", case))
+    # a run that stops before the window of the last stimulation has ended
+    case = droop_case()
+    cut = case["time"] < 1.013e-3
+    with pytest.raises(MeasureError, match="lies outside the data"):
+        droop(Table("droop", {name: values[cut] for name, values in case.items()}))
+
+
+def test_droop_garbled_file_fails(tmp_path):
+    path = write(tmp_path / "droop.dat", droop_case({"low_outvdd": 1.39}))
+    result = run("droop", str(tmp_path))
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(lines["droop_low_pct"]) == pytest.approx(1.39, rel=1e-3)
+    text = path.read_text().splitlines()
+    text[7] = text[7].replace("e", "x", 1)
+    path.write_text("\n".join(text) + "\n")
+    result = run("droop", str(tmp_path))
+    assert result.returncode != 0 and "line 8 is not numeric" in result.stderr
+    assert result.stdout == ""
+    case = droop_case()
+    del case["x_low_out03"]
+    write(tmp_path / "droop.dat", case)
+    result = run("droop", str(tmp_path))
+    assert result.returncode != 0 and "no column 'x_low_out03'" in result.stderr
+    (tmp_path / "droop.dat").unlink()
+    result = run("droop", str(tmp_path))
+    assert result.returncode != 0 and "droop.dat: file not found" in result.stderr
 
 
 # files and command line
@@ -274,8 +510,8 @@ def test_cli_prints_figures(tmp_path):
 
 
 def test_cli_reads_signoff_dir(tmp_path):
-    write(tmp_path / "compliance_fs.dat", sweep_case(0.21, 0.034))
-    write(tmp_path / "compliance_low.dat", sweep_case(0.12, 0.02))
+    for table in compliance_tables():
+        write(tmp_path / f"compliance_{table.path}.dat", table)
     environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
     result = run("compliance", environment=environment)
     assert result.returncode == 0, result.stderr
