@@ -434,3 +434,37 @@ review of the drawn core, which read its sources and the runs of a clean clone.
      - It fails, naming the missing tool.
      - tests/test_model.py
      - yes
+   * - D7
+     - The planted fault selftest_loads_swapped patched the self-test's bench, so it showed
+       that a slip in the bench's wiring is caught, not one in the IP.
+     - medium
+     - The fault swaps the sequencer's two load enables in rtl/rubis_selftest.sv; the
+       logic bench, which checks which test load each step of the sequence turns on,
+       reports 10 failures on the patched copy and none on the design.
+     - logic bench (row logic_bench); fault selftest_loads_swapped
+     - yes
+   * - D11
+     - Cmem's bottom plate b faced the switch core through the MIM: a copy of the store
+       cell extracted without the MIM gave b 105 fF, 9.9 fF of it without the plate, and
+       charge put on b while it floats reaches g when Sbp closes (bd alone about 0.3 mV,
+       the pedestal_sbp miss).
+     - high (layout)
+     - A Metal4 plane on vss under the whole MIM (three strips under 30 um with 0.6 um
+       slits, joined along the bottom), opened 1.2 um either side of the g link. The
+       re-extracted cell gives b 441 fF to vss, 12.7 fF to g, 1.15 fF to bd, 0.72 fF to bg
+       and under 0.5 fF to every other net; g 34.3 fF to vss, 5.57 fF to m, 1.89 fF to
+       gpb. Three trims followed on the shielded cell (doc/failures.md): pedestal_sbp is
+       met (-0.009 to -0.134 mV); pedestal_s1 stays open at -0.57 mV (ss_hot).
+     - rows pedestal_s1, pedestal_sbp (bench switches, extracted store cell); store cell
+       configuration (DRC, LVS, store_c_xg)
+     - yes
+   * - D12
+     - g is the MIM's top plate on TopMetal1, the cell's top layer, so a TopMetal2 line
+       routed across the cell at the channel's level would couple several fF onto g.
+     - medium (integration)
+     - A TopMetal2 blockage over the store cell's MIM (78.7 x 80.4 um), stated in the
+       README and the datasheet. A TopMetal2 plane on vss was not taken: at about
+       0.013 fF/um2 between the two top metals it would add about 80 fF from g to vss,
+       which changes S1's step on g while b floats.
+     - README and datasheet (integration rules); no bench
+     - no
