@@ -47,20 +47,23 @@ vsfast_low fast_src out_low_fast 0
 vstwin_fs twin_src out_fs_twin 0
 vstwin_low twin_src out_low_twin 0
 
+* storage from reset on, so that stimulation starts about 2 us before the sweep as it did
+* without the wake
+* the store and stim requests rise 30 clocks (N_WAKE) ahead of the phase they start, so that
+* the channel wakes first; the clock runs through each wake
 * clock only around each change of phase, 20 MHz, through a kit inverter, so it rests high and
 * rises 25 ns after each source pulse starts
-vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
-vclk1s clk1s clk1 pulse(0 {vdd_lv} 3.35u 1n 1n 24n 50n 4)
-vclk2 clk2 clk1s pulse(0 {vdd_lv} 3.85u 1n 1n 24n 50n 6)
-vclk3 clk3 clk2 pulse(0 {vdd_lv} 5.05u 1n 1n 24n 50n 3)
+vclk1 clk1s 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 37)
+vclk2 clk2 clk1s pulse(0 {vdd_lv} 2.35u 1n 1n 24n 50n 6)
+vclk3 clk3 clk2 pulse(0 {vdd_lv} 3.55u 1n 1n 24n 50n 33)
 vclk4 clk_in clk3 pulse(0 {vdd_lv} 229.05u 1n 1n 24n 50n 3)
 xclk clk clk_in vdd_lv 0 sg13g2_inv_1
 
 * logic inputs, 1 ns edges, each through a kit buffer; a 1 kohm source resistance on a
 * few fF of gate stalls the solver, so the kit cells take the edges directly
 vrst rst_n_in 0 pwl(0 0 188n 0 189n {vdd_lv})
-vstore store_in 0 pwl(0 0 3.33u 0 3.331u {vdd_lv} 3.83u {vdd_lv} 3.831u 0)
-vstim stim_in 0 pwl(0 0 5.03u 0 5.031u {vdd_lv} 229.03u {vdd_lv} 229.031u 0)
+vstore store_in 0 pwl(0 0 0.33u 0 0.331u {vdd_lv} 2.33u {vdd_lv} 2.331u 0)
+vstim stim_in 0 pwl(0 0 3.53u 0 3.531u {vdd_lv} 229.03u {vdd_lv} 229.031u 0)
 xrst rst_n rst_n_in vdd_lv 0 sg13g2_buf_1
 xstore store store_in vdd_lv 0 sg13g2_buf_1
 xstim stim stim_in vdd_lv 0 sg13g2_buf_1

@@ -18,7 +18,7 @@ droop: 31 uA held 1 ms in the whole channel with the electrode at 0.3 V, 1.5 V a
 * at the first storage edge at ss_cold
 .option cshunt=1e-15
 
-.param t_store=3.33u t_store_len=500n t_stim=5.03u t_hold=1m
+.param t_store=1.83u t_store_len=2u t_stim=5.03u t_hold=1m
 
 * supplies, ramped so that the operating point is the unpowered one
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -51,13 +51,15 @@ vsout2 out03 out2 0
 vsout3 out15 out3 0
 vsout4 outdd out4 0
 
+* the store and stim requests rise 30 clocks (N_WAKE) ahead of the phase they start, so that
+* the channel wakes first; the clock runs through each wake
 * clock only around each change of phase, 20 MHz, through a kit inverter, so it rests high and
 * rises 25 ns after each source pulse starts
 vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
-vclk1s clk1s clk1 pulse(0 {vdd_lv} 3.35u 1n 1n 24n 50n 4)
+vclk1s clk1s clk1 pulse(0 {vdd_lv} 1.85u 1n 1n 24n 50n 34)
 vclk2 clk2 clk1s pulse(0 {vdd_lv} 3.85u 1n 1n 24n 50n 6)
-vclk3 clk3 clk2 pulse(0 {vdd_lv} {t_stim+20n} 1n 1n 24n 50n 3)
-vclk4 clk_in clk3 pulse(0 {vdd_lv} {t_stim+t_hold+20n} 1n 1n 24n 50n 3)
+vclk3 clk3 clk2 pulse(0 {vdd_lv} {t_stim+20n} 1n 1n 24n 50n 33)
+vclk4 clk_in clk3 pulse(0 {vdd_lv} {t_stim+t_hold+20n} 1n 1n 24n 50n 33)
 xclk clk clk_in vdd_lv 0 sg13g2_inv_1
 
 * logic inputs, 1 ns edges, each through a kit buffer; a 1 kohm source resistance on a
@@ -87,7 +89,7 @@ xlogic clk rst_n store stim_now lv_smp1 lv_bp1 lv_dac1 lv_out1 lv_park1 lv_wake1
 .control
 save i(vsout1) i(vsout2) i(vsout3) i(vsout4)
 + v(xc1.p_out) v(xc2.p_out) v(xc3.p_out) v(xc4.p_out) v(xc2.x) v(xc3.x) v(xc4.x)
-tran 100n 1016u 0 2u
+tran 100n 1018u 0 2u
 let i_low_twin = i(vsout1)
 let i_low_out03 = i(vsout2)
 let i_low_out15 = i(vsout3)
