@@ -93,7 +93,7 @@ xlogic clk rst_n store_a stim_a lv_smp_a lv_bp_a lv_dac_a lv_out_a lv_park_a lv_
 + clk rst_n store_b low lv_smp_b lv_bp_b lv_dac_b lv_out_b lv_park_b lv_wake_b vdd_lv 0 rubis_phase_x2
 
 .control
-save v(store_a) v(stim_a) v(flag_a) v(xa.p_smp) i(vsout) i(vsdac) v(xa.x) v(xa.xstore.g) v(xa.vc)
+save v(store_a) v(stim_a) v(flag_a) v(xa.p_smp) v(xa.p_out) i(vsout) i(vsdac) v(xa.x) v(xa.xstore.g) v(xa.vc)
 * a 1 us largest step stopped the solver at the end of the third pulse at ss_cold and ff_hot
 tran 0.5u 419u
 let i_dac = i(vsdac)
@@ -102,11 +102,12 @@ let flag = v(flag_a)
 let store = v(store_a)
 let stim = v(stim_a)
 let s1 = v(xa.p_smp)
+let s2 = v(xa.p_out)
 let x = v(xa.x)
 let g = v(xa.xstore.g)
 let vc = v(xa.vc)
 set wr_singlescale
 set wr_vecnames
-wrdata cycles.dat i_dac i_out flag store s1 stim x g vc
+wrdata cycles.dat i_dac i_out flag store s1 stim s2 x g vc
 .endc
 .end

@@ -5,6 +5,10 @@ phase logic as kit transistors: reset, one storage of 500 uA and one stimulation
 .include $ROOT/build/logic/sg13g2_stdcell.spice
 .include $ROOT/benches/sources.inc
 
+* 1 fF on every node for wiring; without it the solver stopped with "timestep too small" in
+* the wake before storage
+.option cshunt=1e-15
+
 * supplies, ramped so that the operating point is the unpowered one
 vdd vdd 0 pwl(0 0 100n {vdd})
 vlv vdd_lv 0 pwl(0 0 100n {vdd_lv})

@@ -312,6 +312,7 @@ OFF_LIMIT = 0.01 * FULL_SCALE
 FLAG_BLANKING = 1e-6
 # the logic needs a few clock edges to act on an input, so off windows start later
 SETTLING = 0.5e-6
+S2_LEAD = 50e-9
 
 
 def all_edges(table, name, direction, threshold):
@@ -342,8 +343,10 @@ def cycle_figures(table):
     store_falls = all_edges(table, "store", "fall", threshold)
     switch = column(table, "s1")
     s1_falls = all_edges(table, "s1", "fall", logic_threshold(switch, "s1"))
-    stim_rises = all_edges(table, "stim", "rise", threshold)
-    stim_falls = all_edges(table, "stim", "fall", threshold)
+    # the pulse is S2's closure, which starts a wake after the stim request rises
+    output_switch = column(table, "s2")
+    stim_rises = all_edges(table, "s2", "rise", logic_threshold(output_switch, "s2"))
+    stim_falls = all_edges(table, "s2", "fall", logic_threshold(output_switch, "s2"))
     if not store_falls:
         raise MeasureError(f"{table.path}: store never falls")
     if len(store_rises) != len(store_falls):
@@ -370,7 +373,8 @@ def cycle_figures(table):
         figures["end_pct"] = percent_error(end_current, reference)
         figures["charge_pct"] = percent_error(charge, reference * (stim_fall - stim_rise))
 
-        off_windows = [(store_fall + SETTLING, stim_rise), (stim_fall + SETTLING, cycle_end)]
+        # S2 conducts before its gate crosses the logic threshold, so the window ends earlier
+        off_windows = [(store_fall + SETTLING, stim_rise - S2_LEAD), (stim_fall + SETTLING, cycle_end)]
         figures["off_ua"] = 1e6 * max(interval_peak(time, i_out, start, end) for start, end in off_windows)
 
         flag_windows = [(store_rise, stim_rise), (stim_rise + FLAG_BLANKING, stim_fall), (stim_fall, cycle_end)]

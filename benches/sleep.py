@@ -1,0 +1,78 @@
+"""Sleep power bench: IDLE and HOLD of one channel with the array's clock running, at one corner.
+
+A command bench of signoff/rubis.toml. Two ngspice runs in $SIGNOFF_DIR on the same inputs
+(reset, a store request, then HOLD):
+
+  analog   rubis_core as transistors with its phase logic event-driven (which draws nothing);
+           the channel's vdd, its bias line and its level shifters' 1.2 V supply are measured
+  logic    the phase generator as kit transistors with the clock running at 20 MHz; its
+           1.2 V supply is measured
+
+The clock reaches only the logic, so the analog run clocks only around each change, and the
+logic run, which holds no analog node, clocks throughout. Power is the sum of both over 1 us
+of IDLE and 1 us of HOLD.
+"""
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from rubis_meas.measure import MeasureError  # noqa: E402
+from rubis_meas.sleep import sleep_power  # noqa: E402
+from benches.model import BenchError, simulate  # noqa: E402
+
+STORE_RISE, STORE_FALL = 2.53e-6, 4.53e-6
+IDLE_END, HOLD_START = 2.5e-6, 5.5e-6
+STOP = 6.6e-6
+
+INPUTS = """* reset, then one store of 2 us (a wake and about 400 ns of storage), then hold
+vrst rst_n_in 0 pwl(0 0 188n 0 189n {{vdd_lv}})
+vstore store_in 0 pwl(0 0 {rise:.9g} 0 {rise_edge:.9g} {{vdd_lv}} {fall:.9g} {{vdd_lv}} {fall_edge:.9g} 0)
+xrst rst_n rst_n_in vdd_bench_lv 0 sg13g2_buf_1
+xstore store store_in vdd_bench_lv 0 sg13g2_buf_1
+"""
+
+# 20 MHz through a kit inverter on the bench's supply, so it rests high and rises 25 ns after
+# each source pulse starts
+RUNNING = "vclk clk_in 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n)\nxclk clk clk_in vdd_bench_lv 0 sg13g2_inv_1\n"
+BURSTS = ("* the clock only around each change: reset, the wake and storage, the edges into hold\n"
+          "vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)\n"
+          "vclk2 clk2 clk1 pulse(0 {vdd_lv} 2.55u 1n 1n 24n 50n 34)\n"
+          "vclk3 clk_in clk2 pulse(0 {vdd_lv} 4.55u 1n 1n 24n 50n 9)\n"
+          "xclk clk clk_in vdd_bench_lv 0 sg13g2_inv_1\n")
+
+
+def text(name, clock, header, netlist):
+    inputs = INPUTS.format(rise=STORE_RISE, rise_edge=STORE_RISE + 1e-9, fall=STORE_FALL, fall_edge=STORE_FALL + 1e-9)
+    return ((ROOT / "benches" / name).read_text()
+            .replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist).replace("$ROOT", str(ROOT))
+            .replace("CLOCK_AND_INPUTS", clock + "\n" + inputs).replace("STOP", f"{STOP:.9g}")
+            .replace("WINDOWS\n", ""))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    # the event-driven logic names its compiled model by $ROOT, which ngspice does not expand
+    cosim = ROOT / "build/logic/rubis_phase_cosim.spice"
+    if not cosim.is_file():
+        raise BenchError(f"{cosim} not found; make logic writes it")
+    (folder / "rubis_phase_cosim.spice").write_text(cosim.read_text().replace("$ROOT", str(ROOT)))
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd_lv = float(os.environ.get("SIGNOFF_VDD_LV", "1.2"))
+    analog = simulate(folder, "analog", text("sleep_analog.sp", BURSTS, header, netlist), "sleep_analog.dat")
+    logic = simulate(folder, "logic", text("sleep_logic.sp", RUNNING, header, netlist), "sleep_logic.dat")
+    figures = sleep_power(analog, logic, vdd, vdd_lv, IDLE_END, HOLD_START)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, MeasureError) as error:
+        print(f"sleep bench: {error}", file=sys.stderr)
+        sys.exit(1)
