@@ -544,15 +544,17 @@ def cycles_case(end_scale=None, flag_at=None, off_at=None):
     time = np.linspace(0, 4 * CYCLE, 80001)
     case = {"time": time, "i_dac": np.zeros_like(time), "i_out": np.zeros_like(time),
             "flag": np.zeros_like(time), "store": np.zeros_like(time), "s1": np.zeros_like(time),
-            "stim": np.zeros_like(time)}
+            "stim": np.zeros_like(time), "s2": np.zeros_like(time)}
     for index, code in enumerate(CODES):
         start = index * CYCLE
         case["store"] += pulse(time, start + 0.33e-6, start + 0.78e-6)
         case["s1"] += pulse(time, start + 0.48e-6, start + 0.98e-6, high=3.3)
         case["stim"] += pulse(time, start + 2.03e-6, start + 17.03e-6)
+        case["s2"] += pulse(time, start + 2.18e-6, start + 17.18e-6, high=3.3)
         case["i_dac"] += np.where((time > start) & (time < start + 1e-6), code, 0.0)
         scale = (end_scale or {}).get(index, 1.0)
-        on = (time > start + 2.18e-6) & (time < start + 17.18e-6)
+        # the current flows from just before S2's gate crosses half its swing to just after
+        on = (time > start + 2.17e-6) & (time < start + 17.19e-6)
         ramp = 1 + (scale - 1) * np.clip((time - start - 10e-6) / 5e-6, 0, 1)
         case["i_out"] += np.where(on, code * ramp, 0.0)
     if flag_at is not None:
@@ -595,8 +597,43 @@ def test_cycles_current_in_hold(level, good):
 
 def test_cycles_missing_stimulation_counts_bad():
     case = cycles_case()
-    case["stim"] = np.where(case["time"] > 3 * CYCLE, 0.0, case["stim"])
+    case["s2"] = np.where(case["time"] > 3 * CYCLE, 0.0, case["s2"])
     assert good_cycles(case)["good_cycles"] == 3
+
+
+def test_cycles_pulse_is_s2_not_the_request():
+    # a wake of 1.5 us between the stim request and S2: the pulse and its charge follow S2
+    case = cycles_case()
+    time = case["time"]
+    case["s2"] = np.zeros_like(time)
+    case["i_out"] = np.zeros_like(time)
+    for index, code in enumerate(CODES):
+        start = index * CYCLE
+        case["s2"] += pulse(time, start + 3.53e-6, start + 17.18e-6, high=3.3)
+        case["i_out"] += np.where((time > start + 3.52e-6) & (time < start + 17.19e-6), code, 0.0)
+    figures = good_cycles(case)
+    assert figures["good_cycles"] == 4
+    assert figures["cycle1_charge_pct"] == pytest.approx(0, abs=0.1)
+
+
+def test_cycles_charge_follows_a_short_pulse():
+    # S2 closes for 13.65 us where 15 us were asked: the charge is judged on S2's own window
+    case = cycles_case()
+    time = case["time"]
+    late = (time % CYCLE > 2.17e-6) & (time % CYCLE < 3.52e-6)
+    case["i_out"] = np.where(late, 0.0, case["i_out"])
+    figures = good_cycles(case)
+    assert figures["good_cycles"] == 0
+    assert figures["cycle2_charge_pct"] == pytest.approx(100 * 1.35 / 15, rel=0.02)
+
+
+def test_cycles_without_s2_fails(tmp_path):
+    case = dict(cycles_case())
+    del case["s2"]
+    write(tmp_path / "cycles.dat", case)
+    result = run("cycles", str(tmp_path))
+    assert result.returncode != 0
+    assert "no column 's2'" in result.stderr
 
 
 def test_cycles_garbled(tmp_path):
