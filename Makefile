@@ -123,13 +123,14 @@ clean:
 noise: all
 	signoff sim benches/noise.toml noise noise_rppd noise_switch -j 2 --out build/noise
 
-# block benches and the short whole-driver benches at the crossings of the supply,
-# temperature and passive ranges; run once and recorded in doc/crossings.md, not by CI
-CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_hot_lv,ff_hot_lv_wcs,ff_hot_wcs
+# block benches, the short whole-driver benches and the flag's compliance sweep at the
+# crossings of the supply, temperature and passive ranges; run once and recorded in
+# doc/crossings.md, not by CI
+CROSSINGS := ss_cold_bcs,ss_hot_bcs,ff_hot_lv,ff_hot_lv_wcs,ff_hot_wcs,ff_cold_hv,ff_cold_hv_lv108,tt_cold_hv,tt_cold_hv_lv108,ss_cold_hv
 
 .PHONY: crossings
 crossings: all
-	signoff sim crossings/rubis_crossings.toml switches flag stab testload power --corner $(CROSSINGS) -j 2 --out build/crossings
+	signoff sim crossings/rubis_crossings.toml switches flag stab testload power compliance --corner $(CROSSINGS) -j 2 --out build/crossings
 
 # the logic through the stock OpenROAD flow into build/flow, timed at its slow and fast corners
 .PHONY: flow flow-picture

@@ -95,12 +95,17 @@ C {lab_pin.sym} 920 720 0 1 {name=l61 lab=vbnc}
 C {lab_pin.sym} 880 750 0 0 {name=l62 lab=vbnc}
 C {lab_pin.sym} 920 780 0 1 {name=l63 lab=nc}
 C {lab_pin.sym} 920 750 0 1 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MNbnc2 w=1u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MNbnc2a w=1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l65 lab=nc}
 C {lab_pin.sym} -20 1000 0 0 {name=l66 lab=vbnc}
-C {lab_pin.sym} 20 1030 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 20 1030 0 1 {name=l67 lab=nc2}
 C {lab_pin.sym} 20 1000 0 1 {name=l68 lab=vss}
-T {long: sink vds 0.4 V} 40 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MNbnc2b w=1u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l85 lab=nc2}
+C {lab_pin.sym} -20 1100 0 0 {name=l86 lab=vbnc}
+C {lab_pin.sym} 20 1130 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 20 1100 0 1 {name=l88 lab=vss}
+T {1u/16u as two 1u/8u in series (models to 10 um): sink vds 0.4 V} 40 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1000 0 0 {name=MNbpc w=2u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 970 0 1 {name=l69 lab=vbpc}
 C {lab_pin.sym} 280 1000 0 0 {name=l70 lab=vbn}

@@ -142,13 +142,17 @@ set y 7.15
 mos MNcas1 n 4 2 3.0 $y
 mos MNcas2 n 4 2 6.5 $y
 mos MNbnc1 n 2 1 10.0 $y
-mos MNbnc2 n 1 16 20.0 $y
+mos MNbnc2a n 1 8 15.9 $y
+mos MNbnc2b n 1 8 25.4 $y
 set ytap_n2 1.15
-tap p -0.5 29.0 $ytap_n2
-gateline {MNcas1 MNcas2 MNbnc1 MNbnc2}
+tap p -0.5 30.2 $ytap_n2
+gateline {MNcas1 MNcas2 MNbnc1 MNbnc2a MNbnc2b}
 diode MNbnc1
-totap MNbnc2 [expr {$ytap_n2 + 0.5}]
-track [lvl $y 1] [s MNbnc1] [d MNbnc2] [list [s MNbnc1] [d MNbnc2]]
+# the two halves of the long sink in series, source strip to drain strip
+lassign [dict get $dev MNbnc2a] - xs - bot
+rect m1 [expr {$xs - 0.13}] $bot [expr {[d MNbnc2b] + 0.13}] [expr {$bot + 0.4}]
+totap MNbnc2b [expr {$ytap_n2 + 0.5}]
+track [lvl $y 1] [s MNbnc1] [d MNbnc2a] [list [s MNbnc1] [d MNbnc2a]]
 track [lvl $y 1] $cf1 [s MNcas1] [list [s MNcas1]]
 track [lvl $y 2] $cf2 [s MNcas2] [list [s MNcas2]]
 track [lvl $y 3] [d MNcas1] $co1 [list [d MNcas1]]

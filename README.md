@@ -22,7 +22,7 @@ OTA output, the cascode gate, doubles as the compliance monitor.
                         m <-- follower from g, outside storage
                         g -- Cmem -- b --Sbp-- vss
        OTA: in+ = vdn, in- = d, out = vc
-       vc --> skewed inverter (trip 1.1 to 1.2 V below vdd) --> flag
+       vc --> skewed inverter (trip 1.0 to 1.2 V below vdd) --> flag
        clk rst_n store stim tl_lo tl_hi test_start --> self-test --> phase logic (1.2 V stdcells)
                                                    --> 7 level shifters --> switches, test loads
 ```

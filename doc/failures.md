@@ -553,3 +553,36 @@ moved by more than a fifth of their margin:
   the cause is the same geometry that keeps the pedestal rows open.
 - pedestal_s1 and pedestal_sbp, both open: +0.86 to +1.09 mV and -0.60 to -0.49 mV at
   ff_hot.
+
+## Flag trip outside its window at 3.6 V and 0 C
+
+- Symptom: with the supply at 3.6 V and 0 C, a pairing that no sign-off corner makes, the
+  trip sat 1.243 V below vdd at ff, 1.263 V at tt and 1.289 V at ss (flag bench,
+  schematic), against the 1.25 V edge of its window. In the compliance sweep at ff_hot the
+  flag rose with vc 1.064 V below vdd, 0.12 V of vc after its static trip of 1.186 V.
+- Cause: the trip is the input PMOS's threshold plus the overdrive that the first stage's
+  limiter current sets, so it moves away from vdd when cold, slow or at the high supply
+  (the limiter's gate and drain both follow vdd). The second stage's 40 um pull-up limiter
+  left it slow: at the knee, where vc climbs at about 0.55 V/us at 31 uA, the flag lagged
+  the first stage by 115 ns. The static trip had been set far from vdd to make up for that
+  lag, because the current lost at 31 uA grows with vc (about 0.27 % per 0.1 V at ff_hot).
+- Fix: the second stage's pull-up is a 0.6/0.5 PMOS straight from vdd, its pull-down a
+  weak stack of 20 devices of 10 um; the flag now rises 0.05 to 0.06 V of vc after the
+  static trip on the knee. The first stage's limiter is 22 devices of 10 um, which moves the trip toward
+  the centre at every corner and crossing: 0.98 to 1.21 V below vdd in place of 1.05 to
+  1.29 V (doc/crossings.md). The in-circuit trip at ff_hot moved by only 0.02 V, so the loss
+  at 31 uA went from 4.66 to 4.71 % there; moving the static trip the last 0.09 V to 1.0 V
+  at ff_hot would cost about 0.25 % more and leave under 0.1 % of margin.
+
+## Devices longer than the models' range
+
+- Symptom: the flag's limiters were single devices 150, 120 and 40 um long, and the OTA's
+  cascode bias sink MNbnc2 16 um, while the kit's hv models are characterised to about
+  10 um.
+- Cause: one long device was the shortest way to a small current from a gate at a rail.
+- Fix: series stacks of 0.3/10 devices with their gates at vdd in the flag, and MNbnc2 as
+  two 1/8 devices in series. A 15-device stack in place of the 150 um device moved the
+  trip by 4 to 8 mV (DC sweeps at six corners and crossings). The OTA's gain into the
+  cascode moved by -0.11 dB at tt, -0.14 dB at ss_cold, -0.03 dB at ss_hot and +0.09 dB at
+  ff_hot (81.06 dB there, its lowest), and the phase margins by under 0.02 degree. The
+  flag bench, now 50 devices, takes about a minute a corner in place of 15 s.
