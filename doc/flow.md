@@ -6,7 +6,7 @@ flow/run.sh, runs the flow and then checks the final layout. It prints the routi
 count and the worst setup and hold slack at the slow and fast corners, which the `flow` bench
 of signoff/rubis.toml holds to the specification's rows (no violation, no negative slack).
 
-![Routed logic, metal fill hidden](flow.png)
+![Routed logic with the sleep mode (the run of Results), metal fill hidden](flow.png)
 
 ## Running
 
@@ -36,7 +36,8 @@ takes about one minute on two or three cores.
 The stages are synthesis, floorplan with the stock power grid, global placement, I/O placement,
 resizing, detailed placement, clock tree synthesis with the timing repair above, global route
 with its incremental repair, detailed route, fill cells, metal fill and the final GDS merge.
-The die size is set by the stock power ring, not by the logic, whose 203 cells after synthesis take 3879 um2 (41 % of the core).
+The die size is set by the stock power ring, not by the logic, whose 301 cells after synthesis
+(55 flip-flops and one clock gate) take 5022 um2 (50 % of the core).
 
 ## Constraints
 
@@ -54,6 +55,14 @@ core has a tree of its own.
 
 The synchronisers of store and stim are timed as synchronous paths, which is the tighter case
 for hold.
+
+The channel's registers all run behind one clock gate, sg13g2_lgcp_1, instantiated in the RTL
+(rtl/rubis_phase.sv, module rubis_clock_gate). The platform lists the cell as dont_use, which
+only keeps synthesis from inferring gates of its own; the instance is kept. Clock tree synthesis
+sees clk with the gate as its only sink and builds the tree behind it (55 sinks, 9 buffers), so
+the tree sleeps with the registers. OpenSTA times the gate's enable against clk at the gate
+(clock-gating check): store and stim reach it through the enable directly, with the 20 ns
+input delay.
 
 The top is rubis_logic, the self-test sequencer ahead of the phase generator, so every row of
 the table applies.
@@ -75,17 +84,24 @@ must equal its metric) and the count on the final layout.
 
 ## Results
 
-The clean-clone run of `.ci/run` on commit f1eb6f9 (bench flow of signoff/rubis.toml), with
-rubis_logic as top; that of 3f80254, with the flow on two cores, gave the same figures. The
-figures are from the routed and extracted layout.
+The flow bench of signoff/rubis.toml (`signoff sim signoff/rubis.toml flow`, two cores) on the
+logic with the sleep mode (WAKE, p_wake and the clock gate), commit e72843f, with rubis_logic as
+top. The figures are from the routed and extracted layout.
 
 | figure | value | binding path |
 |---|---|---|
 | route_violations | 0 | |
-| setup_slow_ns | 9.154 | tl_hi to tl_hi_o, the self-test's pass-through of the user's test-load request (20 ns in, 20 ns out) |
-| hold_slow_ns | 0.189 | test_start into its synchroniser |
-| setup_fast_ns | 9.507 | the same pass-through |
-| hold_fast_ns | 0.0995 | the test_start synchroniser into the self-test's state register (0.100 ns as printed by the path report) |
+| setup_slow_ns | 9.185 | tl_lo to tl_lo_o, the self-test's pass-through of the user's test-load request (20 ns in, 20 ns out) |
+| hold_slow_ns | 0.201 | test_start into its synchroniser |
+| setup_fast_ns | 9.524 | the same pass-through |
+| hold_fast_ns | 0.0968 | the clock gate's tail counter, tail[1] into tail[0] |
+
+The gate's own check on the same layout, with the same script's corners and derate and a
+report to the gate's enable pin: setup 27.94 ns (slow, from store) and hold 0.324 ns (fast, from
+the tail counter).
+
+Before the sleep mode (no clock gate), the clean-clone run of `.ci/run` on commit f1eb6f9 gave
+9.154, 0.189, 9.507 and 0.0995 ns with no violation.
 
 An earlier run with rubis_phase alone as top (63 cells, 20 flip-flops) gave 28.616, 0.2015,
 29.280 and 0.1069 ns with no violation, the same to the last digit from `make flow` on three
