@@ -20,6 +20,7 @@ same with or without the sequencer.
 | test_start | in | a rising edge starts a test; synchronised |
 | flag | in | compliance flag from the driver; synchronised |
 | p_smp, p_bp, p_dac, p_out, p_park | out | switch drives to the level shifters (S1, Sbp, Sdac, S2, park) |
+| p_wake | out | wake drive to its level shifter (the VDN generator's cuts and the follower's supply) |
 | tl_lo_o, tl_hi_o | out | test-load enables to their level shifters |
 | dac_fs | out | request for full scale on the shared DAC line |
 | test_done | out | high from the end of a test until the next test_start or reset |
@@ -36,15 +37,16 @@ ff_hot (bench selftest_tr, extracted core).
 | step | cycles | store | stim | load | dac_fs | pass bit cleared when |
 |---|---|---|---|---|---|---|
 | request (first half only) | 4 | 0 | 0 | low | 1 | |
+| store wait | until Sdac closes (p_dac), at most 40 (32 expected: the channel's wake) | 1 | 0 | this half's | 1 | Sdac never closes |
 | store | 10 (500 ns) | 1 | 0 | this half's | 1 | |
 | hold | 8 | 0 | 0 | this half's | 1 | |
-| start | until p_out rises, at most 8 | 0 | 1 | this half's | 1 | p_out never rises |
+| start | until p_out rises, at most 40 (33 expected: the channel's wake) | 0 | 1 | this half's | 1 | p_out never rises |
 | blanking | 30 (1.5 us), 40 (2 us) in the second half | 0 | 1 | this half's | 1 | p_out falls |
 | check | 10 (0.5 us) | 0 | 1 | this half's | 1 | p_out falls, or the flag differs from the half's expected level on any edge |
 | finish | 8 | 0 | 0 | this half's | 1 | p_out still high at the last cycle |
 
 The expected flag is low in the first half (3 kohm) and high in the second (12 kohm). A
-test takes 155 cycles (7.75 us) with a working driver. The cycle counts are parameters of
+test takes 283 cycles (14.15 us) with a working driver. The cycle counts are parameters of
 rubis_selftest. Hold must leave the phase generator time to finish its storage-to-hold
 sequence and arm stim (six edges after store falls), and the request step lets a store
 or stimulation that the user left running end before the test stores (four edges). Full
@@ -110,3 +112,11 @@ cells follow the corner. The bench prints test_done and test_pass (rows
 selftest_model_done and selftest_model), and beside them the output voltage and flag level
 1.5 us into each stimulation. One corner takes about 50 s of CPU. The deck loads
 build/model/rubis.osdi itself (pre_osdi), so it fails when the model is not built.
+
+## Clock
+
+The sequencer and the phase generator run on one gated clock, the channel's single clock
+gate (sg13g2_lgcp_1 in rtl/rubis_phase.sv, module rubis_clock_gate). In rubis_logic the gate
+runs while the user's store or stim is high, test_start is high, a test is running, the
+channel is awake or reset is being released, and for 3 clocks after; rubis_phase's own gate
+is then left out (parameter OWN_CLOCK_GATE = 0), so that a channel has one gate.
