@@ -468,3 +468,90 @@ review of the drawn core, which read its sources and the runs of a clean clone.
        which changes S1's step on g while b floats.
      - README and datasheet (integration rules); no bench
      - no
+   * - D1
+     - The storage-speed bench tied two bench DACs to one reference source, so the
+       "500 uA" channels stored about 250 uA and the "31 uA" ones about 16 uA (253.5 and
+       16.3 uA at tt): settle_fs and settle_low never saw their codes.
+     - high
+     - One reference source a DAC. The bench prints each channel's stored currents, and
+       the measurement fails when one lies more than 5 % from its code (for the 250 ns
+       channels, whose line has not settled, on their first storage). Tests: the right
+       current, a half one, swapped columns, a garbled file.
+     - rows settle_fs, settle_low (bench settle, every corner); tests/test_meas.py
+     - yes
+   * - D2
+     - compliance took its reference at 1.5 V about 190 us before the 31 uA flag rose; at
+       ff_hot the held current drifts +0.27 % meanwhile, so 4.66 % of loss read about 4.9 %.
+       The knee was swept at 2.5 mV/us, slower than the electrode's own 7.7 mV/us.
+     - medium
+     - Each code has a twin channel stored at the same instant and held at 1.5 V; loss and
+       headroom are taken against the twin's current at the instant the flag rises. A
+       second pair sweeps at 7.7 mV/us and prints its figures with no row. With the twin,
+       flag_low_loss reads 4.90 % at ff_hot (before the flag's rebuild, D10). At
+       7.7 mV/us the flag rises after 5.11 % of loss at 500 uA, ff_hot, and 10.5 % at
+       31 uA, where the fast sweep is a bound (31 uA slews the electrode at 0.48 mV/us).
+       The flag rows keep the slow sweep.
+     - rows flag_fs_loss, flag_low_loss, flag_fs_out, flag_low_out, headroom (bench
+       compliance); *_fast figures printed
+     - yes
+   * - D3
+     - benches/droop.sp held the store cell with an ideal amplifier and ideal sources on x
+       and d standing in for the OTA and the cascode.
+     - medium
+     - The droop bench holds three 31 uA channels for 1 ms in rubis_core, with the drawn
+       cascode and OTA and the phase logic event-driven, the electrode at 0.3 V, 1.5 V and
+       vdd, and compares each with a twin stimulated right after the same storage:
+       1.34 %/ms at ff_hot, 0.79 at ss_hot (runs of the bench at 61672f4, extracted core).
+     - rows droop_low (rubis.toml), store_droop_low (rubis_store.toml)
+     - yes
+   * - D9
+     - No corner paired the high supply with cold; a hand run at ff, 3.6 V, 0 C gave a
+       flag trip 1.243 V below vdd against the 1.25 V edge.
+     - medium
+     - Crossings at ff and tt with 3.6 V and 0 C, with vdd_lv at 1.32 V and at 1.08 V, and
+       ss at 3.6 V and 0 C, in crossings/rubis_crossings.toml (make crossings), with the
+       flag, compliance, testload, stab, switches and power benches; results and misses
+       in doc/crossings.md. Worst trip 1.209 V below vdd (ss_cold_hv) after D10.
+     - make crossings (doc/crossings.md); not run by CI
+     - no
+   * - D10
+     - rubis_flag's limiters were 150, 120 and 40 um long and the OTA's cascode-bias sink
+       16 um, against hv models characterised to about 10 um.
+     - medium
+     - The flag's limiters are stacks of 0.3/10 um devices with their gates at the rails
+       (22 and 20), the pull-up limiter is gone, and the OTA's sink is two 1/8 um devices
+       in series. The trip moved 0.06 to 0.10 V toward 1.0 V below vdd at every corner
+       and crossing (0.98 to 1.21 V), at 0.05 % more loss at 31 uA, ff_hot. The OTA's
+       configuration passes DRC, LVS and its row.
+     - rows flag_trip, flag_current (bench flag), flag loss rows (bench compliance);
+       signoff/rubis_ota.toml
+     - yes
+   * - D13
+     - Storage starts with vc parked for one clock, so the DAC current first charges Cmem
+       with M3 off (g to the rail, 2 mA spikes on the line), and the loop spends most of
+       the phase pulling g back; 250 ns of storage gives 9 to 19 % at 500 uA.
+     - medium
+     - None in this landing. The 500 ns rows hold with margin at every corner (settle_fs
+       0.21 % at ss_hot against 1 %). Releasing park with S1 and Sdac leaves the loop
+       live for a clock with x unconnected whenever the level shifters' edges skew, which
+       is the case R6 guards against, and it was not tried. The settle bench prints the
+       250 ns figures (13.0 to 19.5 % at 500 uA, 6.3 to 23.8 % at 31 uA; runs of the bench
+       at 61672f4) with no row.
+     - bench settle (err_fs_250ns_pct, err_low_250ns_pct, printed)
+     - yes
+   * - D14
+     - Thin margins at the worst corner: S2 Ron 76.5 of 80 ohm, flag trip 1.19 (1.243 at
+       3.6 V, 0 C) of 1.25 V, flag loss at 31 uA 4.66 of 5 %, storage phase margin at
+       500 uA 54.4 of 50 deg, hold at 31 uA 2.71 of 3 %.
+     - record
+     - S2 widened from 32 to 36 um: 68.2 ohm at ss_hot (15 % inside). The trip moved to
+       at most 1.21 V below vdd (D10). Hold at 31 uA is 2.10 % at ff_hot on the shielded
+       store cell (30 % inside). Two rows stay inside their limits by less than 10 %, with
+       their trade-offs: the flag loss at 31 uA (4.9 % at ff_hot against the twin's
+       reference) moves about 0.27 % for each 0.1 V of trip, so a trip that keeps 10 % of
+       loss margin sits about 0.2 V further from vdd, outside the centre the trip's own
+       window asks for; the storage phase margin at 500 uA (53.8 deg at ss_cold on the
+       shielded cell) would need a larger Cmem (area and slower storage at 31 uA) or a
+       faster inner loop (more OTA current in storage and stimulation).
+     - rows ron_s2, cascode_ron_s2, flag_trip, flag_low_loss, pm_store_fs, hold_low
+     - yes

@@ -144,21 +144,35 @@ machine: the aim of 5 minutes a corner is met there by every bench but cycles at
 The channel is driven by `clk` (20 MHz), `rst_n`, `store` and `stim` from the 1.2 V
 domain; `store` and `stim` pass through two-flop synchronisers.
 
-| state | S1 | Sbp | Sdac | S2 | vc parked | held value |
-|---|---|---|---|---|---|---|
-| IDLE (reset, after STIM) | open | closed | open | open | yes | none |
-| STORE | closed | closed | closed | open | no | DAC current sets g |
-| HOLD | open | closed | open | open | yes | valid on g |
-| STIM | open | closed | open | closed | no | stored current into the electrode |
+| state | S1 | Sbp | Sdac | S2 | vc parked | awake | held value |
+|---|---|---|---|---|---|---|---|
+| IDLE (reset, after STIM) | open | closed | open | open | yes | no | none |
+| WAKE (30 clocks) | open | closed | open | open | yes | yes | as before |
+| STORE | closed | closed | closed | open | no | yes | DAC current sets g |
+| HOLD | open | closed | open | open | yes | no | valid on g |
+| STIM | open | closed | open | closed | no | yes | stored current into the electrode |
 
+- The channel sleeps in IDLE and HOLD. A store request (from IDLE, HOLD or STIM) or a
+  stimulation request in HOLD first wakes it for 30 clocks (1.5 us, N_WAKE in
+  `rtl/rubis_phase.sv`) with vc parked, and only then closes S1 and Sdac, or S2. Storage
+  and stimulation never start in a sleeping channel.
+- `store` must stay high through the wake and the storage: Sdac closes on edge
+  N_WAKE + 2 (32) after `store` is first sampled high, and a `store` that falls during
+  its wake returns the channel to IDLE, or to HOLD with its value, without storing.
 - Storing to hold follows the clock edges after `store` is sampled low: Sbp opens at
   edge 2 (the sample instant), S1 at edge 3, Sdac opens and vc is parked at edge 4, Sbp
   closes at edge 5. The storage time is the time from S1 closing to Sbp opening.
-- A shared DAC line and its code belong to the storing channel until edge 3 after its
-  `store` is sampled low.
-- A stimulation starts only on a rising `stim` seen in HOLD; `stim` held high through a
-  storage starts nothing. `store` during STIM ends STIM first, and every stimulation needs
-  a new storage.
+- Shared DAC line: the line and its code belong to the storing channel from its Sdac's
+  closing edge until edge 3 after its `store` is sampled low; another channel's Sdac may
+  close from edge 5 on. Its wake does not need the line, so the next channel raises
+  `store` 30 clocks ahead, during the first one's storage, and costs the line no time:
+  with its `store` first sampled high on edge 3 - N_WAKE (27 edges before the first
+  channel's `store` is sampled low) or later, its Sdac closes on edge 5 or later. The
+  four-cycle bench samples it on edge 4 - N_WAKE, so its Sdac closes on edge 6.
+- A stimulation starts only on a rising `stim` seen in HOLD, 30 clocks after it; `stim`
+  held high through a storage starts nothing, and a `stim` that falls during its wake
+  returns to HOLD. `store` during STIM ends STIM first, and every stimulation needs a new
+  storage.
 - A stored value is used within 1.1 ms of its sample instant (1 ms of hold and 100 us of
   stimulation), the case that the bench `hold` simulates with x left floating. At ff_hot
   the 31 uA code meets 3 % up to about 1.2 ms of hold on the extracted core (2.71 % with
@@ -169,7 +183,7 @@ domain; `store` and `stim` pass through two-flop synchronisers.
 - `flag` is meaningful in STIM only, after 1.5 us of blanking. At ff_hot a full-scale
   pulse into 12 kohm with 20 pF raises it 1.07 us after S2 closes, because vc slews about
   2.4 V/us up to the trip once the output has fallen (selftest_tr bench).
-- A rising `test_start` runs the production self-test (7.75 us, 155 clocks): it asks
+- A rising `test_start` runs the production self-test (14.15 us, 283 clocks): it asks
   the shared DAC for full scale (`dac_fs`), stores, stimulates into the 3 kohm test load
   (the flag must stay low), stores again and stimulates into the 12 kohm load (the flag
   must rise), then raises `test_done` with the result on `test_pass` (doc/selftest.md).
@@ -177,7 +191,31 @@ domain; `store` and `stim` pass through two-flop synchronisers.
   15 kohm beside the 12 kohm load keeps the output above the knee and fails a good part.
   It holds `dac_fs` high for the whole test, and no other channel may close its Sdac on
   the shared line while any channel's `dac_fs` is high.
-- The clock may stop in any steady state.
+- The clock may stop in any steady state. It reaches the channel's logic through one
+  clock gate (the kit's sg13g2_lgcp_1), which runs only while a request is high, the
+  channel is awake or reset is being released, and 3 clocks after; the requests must come
+  from registers on the same clock.
+
+### Sleep
+
+Asleep, the VDN generator is cut at its drains with its bias nodes held (the bias input
+`ibias` is opened, so the shared source's output rises to its rail), which stops the OTA,
+whose only bias it is. The flag detector draws only leakage while vc is parked. The T-switch's
+follower keeps a trickle of 0.07 to 0.13 uA from a stack of long PMOS in series with its
+source, so that S1's inner half stays off in HOLD. The wake brings vdn and the OTA's currents
+back to their settled values before S1, Sdac or S2 closes (bench wake, rows wake_vdn,
+wake_tail, wake_fold), so that the storage sample and the stimulation see the same offset.
+
+POWER_TABLE
+
+An array of 1000 channels that are idle or holding draws POWER_ARRAY at typical.
+
+### Integration
+
+- The store cell's top layer is TopMetal1, the top plate of Cmem and so the held gate g.
+  No TopMetal2 may be routed over the store cell's MIM (78.7 x 80.4 um of the cell): a
+  10 um TopMetal2 line across it would couple several fF onto g against the 0.5 fF that the
+  copy error allows. Metal4 under the MIM is the cell's own vss shield.
 
 ## Set-up and use
 

@@ -640,3 +640,44 @@ moved by more than a fifth of their margin:
   cascode moved by -0.11 dB at tt, -0.14 dB at ss_cold, -0.03 dB at ss_hot and +0.09 dB at
   ff_hot (81.06 dB there, its lowest), and the phase margins by under 0.02 degree. The
   flag bench, now 50 devices, takes about a minute a corner in place of 15 s.
+
+## Clock gate's tail
+
+- Symptom: a gate that stopped one or two clocks after the last request passed the first
+  version of the logic bench.
+- Cause: no request in the bench lasted a single clock edge. With a tail of one clock a
+  request seen on one edge was lost in its synchroniser; with two, the arming register was
+  left stale and set again while the next request passed its synchroniser.
+- Fix: one-edge requests in the directed tests and the random run; the gate runs 3 clocks
+  after it is last needed, and a tail of one now fails the bench.
+
+## Wake bench: a parked OTA with nothing stored
+
+- Symptom: in the first wake bench (awake, asleep for 1 ms, awake, nothing ever stored) the
+  OTA's fold cascode currents at ff_hot crept about 1 % a microsecond and never settled.
+- Cause: with S1 never closed, g floats and M1 with it, so d (the OTA's inverting input)
+  follows leakage while vc is parked; the parked OTA steers its tail by d against vdn.
+- Fix: the bench's main case stores 31 uA before its 1 ms of sleeping HOLD, as a channel
+  does, so d sits at vss under M1 and the fold currents are defined; the case of a channel
+  asleep since power-up judges only vdn and the tail current, and prints its fold figure.
+
+## Sleep benches and the solver
+
+- Symptom: "timestep too small" in the phase logic's transistor bench during the first
+  wake (node xbias.ref, 5.25 us), in the wake bench during the supplies' ramp (ibias_pin,
+  out), and in the sleep bench's logic run on the clock net while its supplies rose.
+- Cause: asleep, the channel opens its bias input, so the bench's bias mirror drives a node
+  with no path but its own triode output; the ramped 1.2 V supply with a bare clock net did
+  the same to the kit inverter's output.
+- Fix: 1 fF on every node in the transistor phase bench (as in the other whole-driver
+  benches); the wake bench's bias and supplies ramp over a microsecond with the dac and bias
+  sources after them; the sleep bench's logic run starts with its supplies at their level.
+
+## Power of the sleeping hold right after storage
+
+- Symptom: the sleep bench's first HOLD window, 1 to 2 us into HOLD, read 0.23 uA from vdd
+  at tt, against 0.12 uA after 1 ms of HOLD in the wake bench.
+- Cause: the bias nodes cut at the end of storage drain through the cuts and the OTA's
+  branches for tens of microseconds (0.27 uA at 1.3 us, 0.18 uA at 2.1 us).
+- Fix: none needed in the circuit; the bench reads HOLD 45 us in, where the figure stands
+  for the rest of a HOLD of up to 1 ms.
