@@ -1,4 +1,4 @@
-storage speed: each code stored for 500 ns, 250 ns and about 3.4 us after the other code was held
+storage speed: each code stored for 500 ns, 250 ns and 5 us after the other code was held
 
 .include $ROOT/netlist/rubis.spice
 .include $ROOT/build/logic/rubis_phase_cosim.spice
@@ -64,7 +64,7 @@ vclkl1 clkl1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
 vclkl1s clkl1s clkl1 pulse(0 {vdd_lv} 1.85u 1n 1n 24n 50n 34)
 vclkl2 clkl2 clkl1s pulse(0 {vdd_lv} 5.35u 1n 1n 24n 50n 6)
 vclkl3 clkl3 clkl2 pulse(0 {vdd_lv} 6.05u 1n 1n 24n 50n 34)
-vclkl4 clkl4 clkl3 pulse(0 {vdd_lv} 11.05u 1n 1n 24n 50n 6)
+vclkl4 clkl4 clkl3 pulse(0 {vdd_lv} 12.65u 1n 1n 24n 50n 6)
 vclkl5 clkl5 clkl4 pulse(0 {vdd_lv} 13.05u 1n 1n 24n 50n 33)
 vclkl6 clkl_in clkl5 pulse(0 {vdd_lv} 18.05u 1n 1n 24n 50n 3)
 xclkl clk_long clkl_in vdd_lv 0 sg13g2_inv_1
@@ -86,11 +86,11 @@ xclkq clk_250ns clkq_in vdd_lv 0 sg13g2_inv_1
 
 * logic inputs, 1 ns edges, each through a kit buffer; a 1 kohm source resistance on a
 * few fF of gate stalls the solver, so the kit cells take the edges directly: a store of the
-* other code, then about 3.4 us (long), 500 ns (short) or 250 ns of the own code, each store
+* other code, then 5 us (long), 500 ns (short) or 250 ns of the own code, each store
 * request 30 clocks (N_WAKE) ahead of its storage so that the channel wakes first. The 250 ns
-* storage starts as the others end, so that one burst of the clock serves both
+* storage starts as the short one ends, so that one burst of the clock serves both
 vrst rst_n_in 0 pwl(0 0 188n 0 189n {vdd_lv})
-vstore_long store_long_in 0 pwl(0 0 1.83u 0 1.831u {vdd_lv} 5.33u {vdd_lv} 5.331u 0 6.03u 0 6.031u {vdd_lv} 11.03u {vdd_lv} 11.031u 0)
+vstore_long store_long_in 0 pwl(0 0 1.83u 0 1.831u {vdd_lv} 5.33u {vdd_lv} 5.331u 0 6.03u 0 6.031u {vdd_lv} 12.63u {vdd_lv} 12.631u 0)
 vstore_short store_short_in 0 pwl(0 0 1.83u 0 1.831u {vdd_lv} 5.33u {vdd_lv} 5.331u 0 9.03u 0 9.031u {vdd_lv} 11.03u {vdd_lv} 11.031u 0)
 vstore_250ns store_250ns_in 0 pwl(0 0 1.83u 0 1.831u {vdd_lv} 5.33u {vdd_lv} 5.331u 0 9.53u 0 9.531u {vdd_lv} 11.28u {vdd_lv} 11.281u 0)
 vstim stim_in 0 pwl(0 0 13.03u 0 13.031u {vdd_lv} 18.03u {vdd_lv} 18.031u 0)

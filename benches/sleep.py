@@ -10,7 +10,8 @@ A command bench of signoff/rubis.toml. Two ngspice runs in $SIGNOFF_DIR on the s
 
 The clock reaches only the logic, so the analog run clocks only around each change, and the
 logic run, which holds no analog node, clocks throughout. Power is the sum of both over 1 us
-of IDLE and 1 us of HOLD.
+of IDLE and 1 us of HOLD; the analog run's HOLD is read 45 us into HOLD, after the storage's
+transient, and the logic's as soon as its gate has stopped.
 """
 import os
 import sys
@@ -23,9 +24,13 @@ from rubis_meas.measure import MeasureError  # noqa: E402
 from rubis_meas.sleep import sleep_power  # noqa: E402
 from benches.model import BenchError, simulate  # noqa: E402
 
-STORE_RISE, STORE_FALL = 2.53e-6, 4.53e-6
-IDLE_END, HOLD_START = 2.5e-6, 5.5e-6
-STOP = 6.6e-6
+STORE_RISE, STORE_FALL = 2.03e-6, 4.03e-6
+# (analog, logic): the logic is settled and gated from a few clocks into HOLD on, while the
+# channel's supply takes tens of microseconds to settle after storage (the bias nodes left
+# at their storage values drain through the cuts), so HOLD is read later in the analog run
+IDLE_END = (2.0e-6, 2.0e-6)
+HOLD_END = (50e-6, 5.6e-6)
+STOP = {"analog": 50.5e-6, "logic": 5.7e-6}
 
 INPUTS = """* reset, then one store of 2 us (a wake and about 400 ns of storage), then hold
 vrst rst_n_in 0 pwl(0 0 188n 0 189n {{vdd_lv}})
@@ -39,16 +44,16 @@ xstore store store_in vdd_bench_lv 0 sg13g2_buf_1
 RUNNING = "vclk clk_in 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n)\nxclk clk clk_in vdd_bench_lv 0 sg13g2_inv_1\n"
 BURSTS = ("* the clock only around each change: reset, the wake and storage, the edges into hold\n"
           "vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)\n"
-          "vclk2 clk2 clk1 pulse(0 {vdd_lv} 2.55u 1n 1n 24n 50n 34)\n"
-          "vclk3 clk_in clk2 pulse(0 {vdd_lv} 4.55u 1n 1n 24n 50n 9)\n"
+          "vclk2 clk2 clk1 pulse(0 {vdd_lv} 2.05u 1n 1n 24n 50n 34)\n"
+          "vclk3 clk_in clk2 pulse(0 {vdd_lv} 4.05u 1n 1n 24n 50n 9)\n"
           "xclk clk clk_in vdd_bench_lv 0 sg13g2_inv_1\n")
 
 
-def text(name, clock, header, netlist):
+def text(name, clock, header, netlist, stop):
     inputs = INPUTS.format(rise=STORE_RISE, rise_edge=STORE_RISE + 1e-9, fall=STORE_FALL, fall_edge=STORE_FALL + 1e-9)
     return ((ROOT / "benches" / name).read_text()
             .replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist).replace("$ROOT", str(ROOT))
-            .replace("CLOCK_AND_INPUTS", clock + "\n" + inputs).replace("STOP", f"{STOP:.9g}")
+            .replace("CLOCK_AND_INPUTS", clock + "\n" + inputs).replace("STOP", f"{stop:.9g}")
             .replace("WINDOWS\n", ""))
 
 
@@ -62,9 +67,9 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vdd_lv = float(os.environ.get("SIGNOFF_VDD_LV", "1.2"))
-    analog = simulate(folder, "analog", text("sleep_analog.sp", BURSTS, header, netlist), "sleep_analog.dat")
-    logic = simulate(folder, "logic", text("sleep_logic.sp", RUNNING, header, netlist), "sleep_logic.dat")
-    figures = sleep_power(analog, logic, vdd, vdd_lv, IDLE_END, HOLD_START)
+    analog = simulate(folder, "analog", text("sleep_analog.sp", BURSTS, header, netlist, STOP["analog"]), "sleep_analog.dat")
+    logic = simulate(folder, "logic", text("sleep_logic.sp", RUNNING, header, netlist, STOP["logic"]), "sleep_logic.dat")
+    figures = sleep_power(analog, logic, vdd, vdd_lv, IDLE_END, HOLD_END)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -5,9 +5,10 @@ sleep power, logic part: the phase generator as kit transistors, clock running a
 .include $ROOT/build/logic/sg13g2_stdcell.spice
 .option cshunt=1e-15
 
-* the logic's supply alone; clock and inputs come from the bench's own
-vlv vdd_lv 0 pwl(0 0 100n {vdd_lv})
-vbenchlv vdd_bench_lv 0 pwl(0 0 100n {vdd_lv})
+* the logic's supply alone; clock and inputs come from the bench's own. Both start at their
+* level: ramped, the solver stopped on the clock net while they rose
+vlv vdd_lv 0 {vdd_lv}
+vbenchlv vdd_bench_lv 0 {vdd_lv}
 
 CLOCK_AND_INPUTS
 

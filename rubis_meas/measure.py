@@ -253,7 +253,7 @@ def output_resistance(table):
 # code before the bench is known to be wired wrong (two dacs on one source store half)
 SETTLE_CODES = {"fs": 500e-6, "low": 31e-6}
 STORED_TOLERANCE_PCT = 5
-# storage lengths: 500 ns (the rows), about 3.4 us (their reference) and 250 ns (printed only).
+# storage lengths: 500 ns (the rows), 5 us (their reference) and 250 ns (printed only).
 # After 250 ns the line current has not settled to the code, so there only the first storage
 # (about 1.9 us of the other code) tells whether the channel's dac is wired right
 SETTLE_LENGTHS = ("short", "long", "250ns")

@@ -21,18 +21,19 @@ def _check_sequence(table, idle_end, hold_start, name):
             raise MeasureError(f"{table.path}: awake inside the window ending at {end:.6g} s")
 
 
-def sleep_power(analog, logic, vdd, vdd_lv, idle_end, hold_start):
-    """Channel power (uW) in the idle window ending at `idle_end` and the hold window starting at
-    `hold_start`: vdd with the bias line, the level shifters' logic supply, and the logic."""
-    _check_sequence(analog, idle_end, hold_start, "analog")
-    _check_sequence(logic, idle_end, hold_start, "logic")
+def sleep_power(analog, logic, vdd, vdd_lv, idle_end, hold_end):
+    """Channel power (uW) in 1 us of IDLE ending at `idle_end` and 1 us of HOLD ending at
+    `hold_end`, each a (analog, logic) pair of instants: vdd with the bias line and the level
+    shifters' logic supply from the analog run, the logic's own supply from the logic run."""
+    _check_sequence(analog, idle_end[0], hold_end[0] - WIDTH, "analog")
+    _check_sequence(logic, idle_end[1], hold_end[1] - WIDTH, "logic")
     figures = {}
-    for state, end in (("idle", idle_end), ("hold", hold_start + WIDTH)):
+    for state, (end, logic_end) in (("idle", idle_end), ("hold", hold_end)):
         time = column(analog, "time")
         supply = window_mean(time, column(analog, "i_supply"), end, WIDTH)
         bias = window_mean(time, column(analog, "i_bias"), end, WIDTH)
         shifters = window_mean(time, column(analog, "i_logic_supply"), end, WIDTH)
-        gates = window_mean(column(logic, "time"), column(logic, "i_logic"), end, WIDTH)
+        gates = window_mean(column(logic, "time"), column(logic, "i_logic"), logic_end, WIDTH)
         figures[f"p_{state}_vdd_uw"] = 1e6 * vdd * supply
         figures[f"p_{state}_bias_uw"] = 1e6 * vdd * bias
         figures[f"p_{state}_shifters_uw"] = 1e6 * vdd_lv * shifters
