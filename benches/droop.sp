@@ -9,6 +9,7 @@ droop: 31 uA held 1 ms in the whole channel with the electrode at 0.3 V, 1.5 V a
 .include $ROOT/build/cells/rubis_cascode.spice
 .include $ROOT/build/cells/rubis_flag.spice
 .include $ROOT/build/cells/rubis_testload.spice
+.include $ROOT/build/cells/rubis_trickle.spice
 .include $ROOT/netlist/rubis.spice
 .include $ROOT/build/logic/rubis_phase_cosim.spice
 .include $ROOT/build/logic/sg13g2_stdcell.spice
