@@ -76,7 +76,9 @@ module rubis_phase #(
   // N_WAKE + 2 edges after store is first sampled high, and store stays high through it.
   // - a request that falls during its wake ends the wake: back to idle, or to hold with
   //   the held value intact; sdac never closes after the line may be another channel's
-  // - a store during a wake headed for stim retargets it to storage, without a new wake
+  // - a store during a wake headed for stim retargets it to storage and counts the wake
+  //   again from the store, so that sdac closes N_WAKE + 2 edges after store is first
+  //   sampled high, as from idle or hold; the port rule counts on it
   // - store during stim ends stim and wakes at once (parked, s2 open), never asleep between
   // - reset gives idle, asleep
   localparam int WAKE_BITS = $clog2(N_WAKE + 1);
@@ -104,7 +106,6 @@ module rubis_phase #(
       WAKE:
         if (wake_stim && store_seen) begin
           wake_stim_next = 1'b0;
-          if (wake_done) state_next = STORE_ENTER;
         end else if (wake_stim ? !stim_seen : !store_seen) begin
           if (wake_hold) state_next = HOLD;
           else           state_next = IDLE;
@@ -171,7 +172,7 @@ module rubis_phase #(
       armed      <= (state == HOLD) && !stim_seen;
       wake_stim  <= wake_stim_next;
       wake_hold  <= wake_hold_next;
-      wake_count <= (state == WAKE) ? wake_count + 1'b1 : '0;
+      wake_count <= (state == WAKE && !(wake_stim && store_seen)) ? wake_count + 1'b1 : '0;
       {p_smp, p_bp, p_dac, p_out, p_park, p_wake} <= pattern_next;
     end
 

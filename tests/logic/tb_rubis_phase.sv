@@ -89,10 +89,10 @@ module tb_rubis_phase;
             end
           M_WAKE:
             if (model_to_stim && model_store[1]) begin
-              // store outranks the stim: the same wake, then storage
+              // store outranks the stim: a whole wake from the store, then storage
               model_to_stim <= 1'b0;
+              model_step <= 0;
               if (checking) retargets++;
-              if (model_step == WAKE_CLOCKS - 1) begin model_state <= M_STORE; model_step <= 0; end
             end else if (model_to_stim ? !model_stim[1] : !model_store[1]) begin
               model_state <= model_from_hold ? M_HOLD : M_IDLE;
               model_step <= 0;
@@ -409,7 +409,8 @@ module tb_rubis_phase;
     drive(1'b0, 1'b0);
     wait_cycles(6);
 
-    // a store during a wake headed for stim: storage at the end of the same wake
+    // a store during a wake headed for stim: a whole wake counted again from the store, so
+    // that sdac closes as late after the store as from hold (the port rule counts on it)
     store_and_hold(1'b0);
     drive(1'b0, 1'b1);
     wait_cycles(3);
@@ -420,9 +421,9 @@ module tb_rubis_phase;
       @(posedge clk);
       #1 edges++;
     end
-    check(pattern === STORE_ENTER && edges == WAKE_CLOCKS,
+    check(pattern === STORE_ENTER && edges == WAKE_CLOCKS + 4,
           $sformatf("store retargets the wake: %b after %0d clocks of wake, storage after %0d expected",
-                    pattern, edges, WAKE_CLOCKS));
+                    pattern, edges, WAKE_CLOCKS + 4));
     drive(1'b0, 1'b0);
     wait_cycles(8);
 
