@@ -555,3 +555,134 @@ review of the drawn core, which read its sources and the runs of a clean clone.
        faster inner loop (more OTA current in storage and stimulation).
      - rows ron_s2, cascode_ron_s2, flag_trip, flag_low_loss, pm_store_fs, hold_low
      - yes
+   * - P1
+     - 31 uA, ff_hot, 1 ms of sleeping HOLD: with all bias from ibias cut, the follower
+       stops, m drifts and S1's inner half leaks into g (18.7 %/ms).
+     - high
+     - The follower's current source MCS runs from its own net vf: from vdd through a
+       PMOS switch when awake, through 24 series PMOS of 0.3/10 um with their gates at vss
+       when asleep, 0.07 (ss_hot) to 0.13 uA (ff_hot) in series with MCS. hold_low at
+       ff_hot with the sleeping HOLD: see the results table.
+     - rows hold_fs, hold_low (bench hold, sleeping HOLD, every corner)
+     - yes
+   * - P3
+     - Through WAKE vc stays parked, so d sits near 0 V, not at VDN; offset cancellation
+       needs the same VDN and OTA offset at the sample and in STIM, and nodes that swing
+       volts recover slowly on 1 uA.
+     - high
+     - The VDN generator is cut at its drains with nb, pv and vdn held; N_WAKE = 30 from
+       the worst corner of the wake bench (28 clocks needed at ss_hot after 1 ms of
+       sleeping HOLD, 24 at tt, 21 at ff_hot); the wake rows read vdn (80 uV) and the
+       OTA's tail and fold currents (0.1 %) at the end of WAKE with vc parked. The OTA is
+       stopped through its bias input, so its own bias nodes do swing (S3).
+     - rows wake_vdn, wake_tail, wake_fold (bench wake, every corner)
+     - yes
+   * - P4
+     - tt, the array clock at 20 MHz: an ungated flip-flop costs about 0.7 uW, and a phase
+       generator with WAKE has 31; a bench that stops the clock would read zero.
+     - high
+     - One sg13g2_lgcp_1 a channel, in rtl/rubis_phase.sv, shared by the self-test in
+       rubis_logic; the sleep bench runs the phase logic as kit transistors with the clock
+       running at 20 MHz (0.376 uW asleep at tt) beside the channel's own supplies.
+     - rows sleep_idle_power, sleep_hold_power (bench sleep, tt)
+     - yes
+
+Rows S1 to S9 come from a review of the sleep mode as built (a plan of it with the first
+simulation figures), by a reviewer who had only the specification and that plan and worked
+cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Runs
+   * - S1
+     - The channels of an array share their bias source: a sleeping channel's open ibias
+       pin takes its mirror output from saturation to the rail, whose channel charge
+       moves the common gate line by about 40 mV times the share of channels that switch
+       on one edge; 1 of 64 changing state during another's storage moves every bias
+       about 1.7 %, about 0.6 % of copy error at the sample.
+     - high
+     - Open. No bench has the shared source with many channels. The README asks the bias
+       distributor to hold its gate line from a low-impedance buffer, and the protocol
+       keeps p_wake edges of other channels out of a storing channel's window from
+       STORE_ENTER to OPEN_SMP. A bench with repeated channels is listed in
+       signoff/pending.
+     - signoff/pending (sleep_shared_bias)
+     - no
+   * - S2
+     - A store during a wake headed for stimulation went to STORE_ENTER at the end of the
+       same wake: raised right after another channel's store fell, it closed Sdac 3 edges
+       later, inside the other channel's ownership of the line (about 15 % of copy error
+       at 500 uA by charge sharing).
+     - high
+     - Fixed: the retarget counts a whole wake from the store, so Sdac closes N_WAKE + 2
+       edges after store is first sampled high in every case; the logic bench checks it
+       (directed case and random run).
+     - logic bench (row logic_bench)
+     - yes
+   * - S3
+     - The OTA is stopped through its bias input, so ib, vbn, vbnc and vbpc swing toward
+       the rails while asleep and a wake after a long sleep at 85 C starts from
+       leakage equilibrium; 28 of 30 clocks at ss_hot leaves 7 % of time margin.
+     - medium
+     - The wake bench has two cases: 1 ms of sleeping HOLD after a storage, and asleep
+       from the operating point; both at every corner, with the extracted OTA. The rows
+       read at the end of the 30 clocks and stand 54 % (vdn) and 86 % (fold) inside their
+       bounds at the worst corner. N_WAKE was not raised: every whole-driver bench's
+       requests are timed for 30 clocks.
+     - rows wake_vdn, wake_tail, wake_fold
+     - yes
+   * - S4
+     - The clock gate is enabled by the raw requests: an asynchronous request could make
+       its latch metastable; a stim level left high also runs the clock of unarmed idle
+       channels (about 5 uW a channel while it is high).
+     - medium
+     - None: the requests must come from registers on the array's clock, stated in the
+       README; a stim is a level held through its wake and pulse, and the array
+       controller raises it only for channels in HOLD.
+     - README (protocol)
+     - no
+   * - S5
+     - The wake row judges bias proxies at 31 uA against values 12 us later, not the copy
+       error.
+     - medium
+     - The copy error after the sleeping HOLD is the hold bench's rows at both codes and
+       every corner; the wake rows bound the two terms of the offset argument.
+     - rows hold_fs, hold_low, wake_*
+     - yes
+   * - S6
+     - A one-clock stim strobe falls inside its wake and never stimulates.
+     - medium
+     - None: stim is a level, held for the pulse; README.
+     - README (protocol); logic bench (stim fallen in its wake)
+     - yes
+   * - S7
+     - A serial wake in front of each storage cuts the shared line's throughput about three
+       times.
+     - medium
+     - None needed: the next channel raises store 30 clocks ahead, during the first
+       channel's storage; the four-cycle bench hands the line over that way.
+     - bench cycles (row function)
+     - yes
+   * - S8
+     - The trickle depends on m (vdd minus m over the stack), so with g at 0 in IDLE it is
+       higher than stated, and at 500 uA at ss it is about 15 nA.
+     - low
+     - The sleep bench measures the channel's supply in IDLE after reset (g not stored)
+       and in HOLD; at 15 nA the trickle still holds m against the tens of pA that S1a
+       leaks at ff_hot.
+     - rows sleep_idle_power, sleep_hold_power; hold rows
+     - yes
+   * - S9
+     - 1 ms cases with the clock at 20 MHz would take far longer than CI allows.
+     - low
+     - The whole-driver benches stop the clock in steady phases; the sleep bench clocks
+       only the logic alone at 20 MHz.
+     - bench times in the README
+     - yes

@@ -216,6 +216,16 @@ An array of 1000 channels that are idle or holding draws POWER_ARRAY at typical.
   No TopMetal2 may be routed over the store cell's MIM (78.7 x 80.4 um of the cell): a
   10 um TopMetal2 line across it would couple several fF onto g against the 0.5 fF that the
   copy error allows. Metal4 under the MIM is the cell's own vss shield.
+- `store`, `stim` and `test_start` must come from registers on the array's clock, which
+  also enable the channel's clock gate. `stim` is a level held through its wake and the
+  pulse; a strobe shorter than the wake starts nothing.
+- The channels' `ibias` inputs come from one shared source. A channel that goes to sleep
+  opens its input, so that source's output for it moves from saturation to the rail and
+  back on each sleep and wake, and its channel charge moves the common gate line. The
+  distributor must hold that line from a low-impedance buffer, and no channel's sleep or
+  wake should fall inside another channel's storage (from its Sdac closing to its S1
+  opening). Not simulated: no bench has a shared source with many channels
+  (signoff/pending).
 
 ## Set-up and use
 
