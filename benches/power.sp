@@ -11,7 +11,8 @@ vlv vdd_lv 0 pwl(0 0 100n {vdd_lv})
 vbench vdd_bench 0 pwl(0 0 100n {vdd})
 
 * bias and dac sources
-xbias ibias vdd_bench bench_bias
+xbias ibias_pin vdd_bench bench_bias
+vibias ibias_pin ibias 0
 idac ref 0 pwl(0 0 100n 0 200n 500u)
 xdac ref dac vdd_bench bench_dac
 
@@ -40,7 +41,7 @@ vtl tl 0 0
 xdut vdd vdd_lv 0 out dac ibias clk rst_n store stim tl tl flag rubis
 
 .control
-save v(vdd) i(vdd) v(xdut.xcore.p_smp) v(xdut.xcore.p_out)
+save v(vdd) i(vdd) i(vibias) v(xdut.xcore.p_smp) v(xdut.xcore.p_out)
 tran 50n 14.5u
 * the phases must really happen: a logic that never switches would leave every window idle,
 * and these measures then fail the run
@@ -50,10 +51,13 @@ meas tran v_supply avg v(vdd) from=3.0u to=4.3u
 meas tran i_idle avg i(vdd) from=3.0u to=4.3u
 meas tran i_store avg i(vdd) from=7.5u to=8.8u
 meas tran i_stim avg i(vdd) from=13.0u to=14.4u
-* the 1 uA of ibias is drawn from the supply too
-let p_idle_uw = 1e6 * v_supply * (1u - i_idle)
-let p_store_uw = 1e6 * v_supply * (1u - i_store)
-let p_stim_uw = 1e6 * v_supply * (1u - i_stim)
+* the bias current is drawn from the supply too; asleep the channel opens its input
+meas tran b_idle avg i(vibias) from=3.0u to=4.3u
+meas tran b_store avg i(vibias) from=7.5u to=8.8u
+meas tran b_stim avg i(vibias) from=13.0u to=14.4u
+let p_idle_uw = 1e6 * v_supply * (b_idle - i_idle)
+let p_store_uw = 1e6 * v_supply * (b_store - i_store)
+let p_stim_uw = 1e6 * v_supply * (b_stim - i_stim)
 let p_uw = p_idle_uw
 if p_store_uw > p_uw
   let p_uw = p_store_uw
