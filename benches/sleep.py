@@ -10,8 +10,9 @@ A command bench of signoff/rubis.toml. Two ngspice runs in $SIGNOFF_DIR on the s
 
 The clock reaches only the logic, so the analog run clocks only around each change, and the
 logic run, which holds no analog node, clocks throughout. Power is the sum of both over 1 us
-of IDLE and 1 us of HOLD; the analog run's HOLD is read 45 us into HOLD, after the storage's
-transient, and the logic's as soon as its gate has stopped.
+of IDLE and 1 us of HOLD; the analog run reads IDLE 20 us after power-up and HOLD 45 us
+into it, after their transients, and the logic run reads both as soon as its gate has
+stopped.
 """
 import os
 import sys
@@ -24,15 +25,16 @@ from rubis_meas.measure import MeasureError  # noqa: E402
 from rubis_meas.sleep import sleep_power  # noqa: E402
 from benches.model import BenchError, simulate  # noqa: E402
 
-STORE_RISE, STORE_FALL = 2.03e-6, 4.03e-6
-# (analog, logic): the logic is settled and gated from a few clocks into HOLD on, while the
-# channel's supply takes tens of microseconds to settle after storage (the bias nodes left
-# at their storage values drain through the cuts), so HOLD is read later in the analog run
-IDLE_END = (2.0e-6, 2.0e-6)
-HOLD_END = (50e-6, 5.6e-6)
-STOP = {"analog": 50.5e-6, "logic": 5.7e-6}
+# per run: the store request (rise, fall) and the ends of the 1 us IDLE and HOLD windows. The
+# logic is settled and gated a few clocks after reset and into HOLD, so its run is short; the
+# channel's supply settles for tens of microseconds after power-up and after storage (the
+# nodes that the cuts hold drain through them), so its run reads both states later
+TIMES = {
+    "analog": {"store": (20.03e-6, 22.03e-6), "idle_end": 20.0e-6, "hold_end": 70e-6, "stop": 70.5e-6},
+    "logic": {"store": (2.03e-6, 4.03e-6), "idle_end": 2.0e-6, "hold_end": 5.6e-6, "stop": 5.7e-6},
+}
 
-INPUTS = """* reset, then one store of 2 us (a wake and about 400 ns of storage), then hold
+INPUTS = """* reset, idle, then one store of 2 us (a wake and about 400 ns of storage), then hold
 vrst rst_n_in 0 pwl(0 0 188n 0 189n {{vdd_lv}})
 vstore store_in 0 pwl(0 0 {rise:.9g} 0 {rise_edge:.9g} {{vdd_lv}} {fall:.9g} {{vdd_lv}} {fall_edge:.9g} 0)
 xrst rst_n rst_n_in vdd_bench_lv 0 sg13g2_buf_1
@@ -44,13 +46,15 @@ xstore store store_in vdd_bench_lv 0 sg13g2_buf_1
 RUNNING = "vclk clk_in 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n)\nxclk clk clk_in vdd_bench_lv 0 sg13g2_inv_1\n"
 BURSTS = ("* the clock only around each change: reset, the wake and storage, the edges into hold\n"
           "vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)\n"
-          "vclk2 clk2 clk1 pulse(0 {vdd_lv} 2.05u 1n 1n 24n 50n 34)\n"
-          "vclk3 clk_in clk2 pulse(0 {vdd_lv} 4.05u 1n 1n 24n 50n 9)\n"
+          "vclk2 clk2 clk1 pulse(0 {vdd_lv} 20.05u 1n 1n 24n 50n 34)\n"
+          "vclk3 clk_in clk2 pulse(0 {vdd_lv} 22.05u 1n 1n 24n 50n 9)\n"
           "xclk clk clk_in vdd_bench_lv 0 sg13g2_inv_1\n")
 
 
-def text(name, clock, header, netlist, stop):
-    inputs = INPUTS.format(rise=STORE_RISE, rise_edge=STORE_RISE + 1e-9, fall=STORE_FALL, fall_edge=STORE_FALL + 1e-9)
+def text(name, clock, header, netlist, times):
+    rise, fall = times["store"]
+    stop = times["stop"]
+    inputs = INPUTS.format(rise=rise, rise_edge=rise + 1e-9, fall=fall, fall_edge=fall + 1e-9)
     return ((ROOT / "benches" / name).read_text()
             .replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist).replace("$ROOT", str(ROOT))
             .replace("CLOCK_AND_INPUTS", clock + "\n" + inputs).replace("STOP", f"{stop:.9g}")
@@ -67,9 +71,10 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vdd_lv = float(os.environ.get("SIGNOFF_VDD_LV", "1.2"))
-    analog = simulate(folder, "analog", text("sleep_analog.sp", BURSTS, header, netlist, STOP["analog"]), "sleep_analog.dat")
-    logic = simulate(folder, "logic", text("sleep_logic.sp", RUNNING, header, netlist, STOP["logic"]), "sleep_logic.dat")
-    figures = sleep_power(analog, logic, vdd, vdd_lv, IDLE_END, HOLD_END)
+    analog = simulate(folder, "analog", text("sleep_analog.sp", BURSTS, header, netlist, TIMES["analog"]), "sleep_analog.dat")
+    logic = simulate(folder, "logic", text("sleep_logic.sp", RUNNING, header, netlist, TIMES["logic"]), "sleep_logic.dat")
+    figures = sleep_power(analog, logic, vdd, vdd_lv, (TIMES["analog"]["idle_end"], TIMES["logic"]["idle_end"]),
+                          (TIMES["analog"]["hold_end"], TIMES["logic"]["hold_end"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
