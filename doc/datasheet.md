@@ -116,12 +116,14 @@ copy rows that they feed are.
 | parameter | value |
 |---|---|
 | storage (S1 closed to the sample instant) | 500 ns, 10 clocks |
-| edges from a change of store or stim to the switches | 4 |
+| wake before storage or stimulation, vc parked | 30 clocks (1.5 us) |
+| edges from store first sampled high to Sdac closing | 32 (N_WAKE + 2) |
+| edges from a change of store or stim to the switches, awake | 4 |
 | storage to hold: Sbp opens, S1 opens, Sdac opens and vc parks, Sbp closes | edges 2, 3, 4, 5 after store is sampled low |
-| shared line owned by the storing channel | until 3 edges after its store is sampled low |
+| shared line owned by the storing channel | from its Sdac closing until 3 edges after its store is sampled low |
 | flag blanking after S2 closes | 1.5 us |
 | flag delay, full scale into 12 kohm and 20 pF, from S2 closing | 0.51 to 1.08 us (ss_cold to ff_hot) |
-| self-test | 155 clocks (7.75 us) |
+| self-test | 283 clocks (14.15 us) |
 
 The flag is valid from 1.5 us after S2 closes until S2 opens; a loss of compliance later in
 a pulse (a slowly charging electrode) raises it then, so a user latches the flag over the
@@ -129,12 +131,22 @@ pulse rather than sampling it once. Outside STIM the flag reads low.
 
 ## Phases
 
-| state | S1 | Sbp | Sdac | S2 | vc parked | held value |
-|---|---|---|---|---|---|---|
-| IDLE (reset, after STIM) | open | closed | open | open | yes | none |
-| STORE | closed | closed | closed | open | no | the DAC current sets the held gate |
-| HOLD | open | closed | open | open | yes | valid |
-| STIM | open | closed | open | closed | no | the stored current into the electrode |
+| state | S1 | Sbp | Sdac | S2 | vc parked | awake | held value |
+|---|---|---|---|---|---|---|---|
+| IDLE (reset, after STIM) | open | closed | open | open | yes | no | none |
+| WAKE (30 clocks) | open | closed | open | open | yes | yes | as before |
+| STORE | closed | closed | closed | open | no | yes | the DAC current sets the held gate |
+| HOLD | open | closed | open | open | yes | no | valid |
+| STIM | open | closed | open | closed | no | yes | the stored current into the electrode |
+
+The channel sleeps in IDLE and HOLD: the VDN generator is cut at its drains with its bias
+nodes held and the channel's bias input open, which stops the OTA, and the T-switch's
+follower keeps a trickle of 0.07 to 0.13 uA. A store or stimulation request wakes it for
+30 clocks with vc parked before S1 and Sdac, or S2, close. The next channel on the shared
+line raises store 30 clocks ahead, during the current channel's storage, so the wake costs
+the line no time.
+
+SLEEP_POWER_TABLE
 
 ## Self-test
 
@@ -176,8 +188,13 @@ the output's capacitance turns into a small displacement current; the model carr
 
 ![drawn cells](layout.png)
 
-The bias (rubis_vdn), the flag detector, the level shifters and the test loads are not
-drawn, and neither is the wiring between the three drawn cells, which the simulations carry
+No TopMetal2 may be routed over the store cell's MIM (78.7 x 80.4 um): the MIM's top plate
+on TopMetal1 is the held gate, and a 10 um TopMetal2 line across it would couple several fF
+onto it against the 0.5 fF that the copy error allows. Metal4 on vss shields the MIM's bottom
+plate from the devices below.
+
+The bias (rubis_vdn), the follower's trickle supply (rubis_trickle), the flag detector, the
+level shifters and the test loads are not drawn, and neither is the wiring between the three drawn cells, which the simulations carry
 as an estimate (20 fF on x and on d, 10 fF on vc, 50 fF on out, 20 fF on dac).
 
 ## Curves
