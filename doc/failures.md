@@ -673,11 +673,13 @@ moved by more than a fifth of their margin:
   benches); the wake bench's bias and supplies ramp over a microsecond with the dac and bias
   sources after them; the sleep bench's logic run starts with its supplies at their level.
 
-## Power of the sleeping hold right after storage
+## Power of a sleeping channel right after storage or power-up
 
 - Symptom: the sleep bench's first HOLD window, 1 to 2 us into HOLD, read 0.23 uA from vdd
   at tt, against 0.12 uA after 1 ms of HOLD in the wake bench.
 - Cause: the bias nodes cut at the end of storage drain through the cuts and the OTA's
   branches for tens of microseconds (0.27 uA at 1.3 us, 0.18 uA at 2.1 us).
 - Fix: none needed in the circuit; the bench reads HOLD 45 us in, where the figure stands
-  for the rest of a HOLD of up to 1 ms.
+  for the rest of a HOLD of up to 1 ms. IDLE right after power-up did the same (0.216 uA
+  1 to 2 us after reset, 0.126 uA a microsecond later), so the bench reads IDLE 20 us after
+  power-up; the first reading, 1.09 uW at tt, had missed the 1 uW row.
