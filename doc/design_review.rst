@@ -502,7 +502,10 @@ review of the drawn core, which read its sources and the runs of a clean clone.
        cascode and OTA and the phase logic event-driven, the electrode at 0.3 V, 1.5 V and
        vdd, and compares each with a twin stimulated right after the same storage:
        1.34 %/ms at ff_hot, 0.79 at ss_hot (runs of the bench at 61672f4, extracted core).
-     - rows droop_low (rubis.toml), store_droop_low (rubis_store.toml)
+       The store cell's own configuration no longer runs the droop: in the whole channel
+       it cost as much again in CI for the same extracted cell, so it keeps its DRC, LVS
+       and coupling row.
+     - row droop_low (rubis.toml)
      - yes
    * - D9
      - No corner paired the high supply with cold; a hand run at ff, 3.6 V, 0 C gave a
