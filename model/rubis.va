@@ -30,29 +30,29 @@ module rubis_model(out, dac, flag, smp, stim, vdd, vss);
 
     // storage: the dac terminal and the held state (fitted: g_dac, v_dac, tau)
     parameter real i_fs = 500e-6 from (0:inf);       // full scale, the hold state's unit (A)
-    parameter real g_dac = 0.000793228 from (0:inf); // slope of the dac current against V(dac) (S)
-    parameter real v_dac = 0.718494;                 // V(dac) where that slope meets zero current (V)
+    parameter real g_dac = 0.000796255 from (0:inf); // slope of the dac current against V(dac) (S)
+    parameter real v_dac = 0.718646;                 // V(dac) where that slope meets zero current (V)
     parameter real v_soft = 0.05 from (0:inf);       // rounding of the dac line's foot (V)
-    parameter real tau = 3.81656e-08 from (0:inf);   // time constant of the held current in storage (s)
+    parameter real tau = 3.92461e-08 from (0:inf);   // time constant of the held current in storage (s)
     parameter real droop = 0 from [0:inf);           // relative loss of the held current in hold (1/s);
                                                      // the droop bench: 0.006 %/ms at tt, 1.4 %/ms
                                                      // (droop = 14) at 31 uA and ff_hot
 
     // stimulation: copy, output resistance, compliance knee (fitted: all but v0 and i_min)
-    parameter real e_copy = 0.00442829;              // relative error of the copy
-    parameter real i_off = 1.1763e-07;               // offset of the copy (A)
+    parameter real e_copy = 0.00344834;              // relative error of the copy
+    parameter real i_off = 1.75705e-08;              // offset of the copy (A)
     parameter real v0 = 1.5;                         // output voltage where the copy is fitted (V)
-    parameter real rout = 2.07712e+08 from (0:inf);  // output resistance (ohm)
-    parameter real vk0 = 0.0521293 from (0:inf);     // knee voltage at zero current (V)
-    parameter real rk = 162.451 from [0:inf);        // knee voltage's growth with the current (ohm)
-    parameter real nk0 = 3.26854 from [1:inf);       // sharpness of the knee at zero current
-    parameter real nk1 = 9.89493 from [0:inf);       // sharpness's growth toward i_fs
+    parameter real rout = 2.05587e+08 from (0:inf);  // output resistance (ohm)
+    parameter real vk0 = 0.0521448 from (0:inf);     // knee voltage at zero current (V)
+    parameter real rk = 158.159 from [0:inf);        // knee voltage's growth with the current (ohm)
+    parameter real nk0 = 3.17305 from [1:inf);       // sharpness of the knee at zero current
+    parameter real nk1 = 11.1138 from [0:inf);       // sharpness's growth toward i_fs
     parameter real i_min = 100e-9 from (0:inf);      // below this held current the output fades (A)
 
     // compliance flag (fitted: loss_flag, p_flag)
-    parameter real loss_flag = 0.0106172 from (0:1); // share lost by the knee where the flag is half
+    parameter real loss_flag = 0.0162124 from (0:1); // share lost by the knee where the flag is half
                                                      // way, at i_fs
-    parameter real p_flag = 0.554887;                // growth of that share toward low currents
+    parameter real p_flag = 0.401299;                // growth of that share toward low currents
     parameter real n_flag = 10 from (0:inf);         // sharpness of the flag against the loss
     parameter real r_flag = 1e3 from (0:inf);        // output resistance of the flag (ohm)
 
