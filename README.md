@@ -24,7 +24,7 @@ OTA output, the cascode gate, doubles as the compliance monitor.
        OTA: in+ = vdn, in- = d, out = vc
        vc --> skewed inverter (trip 1.0 to 1.2 V below vdd) --> flag
        clk rst_n store stim tl_lo tl_hi test_start --> self-test --> phase logic (1.2 V stdcells)
-                                                   --> 7 level shifters --> switches, test loads
+                                                   --> 8 level shifters --> switches, wake cuts, test loads
 ```
 
 ## Results
@@ -206,9 +206,21 @@ source, so that S1's inner half stays off in HOLD. The wake brings vdn and the O
 back to their settled values before S1, Sdac or S2 closes (bench wake, rows wake_vdn,
 wake_tail, wake_fold), so that the storage sample and the stimulation see the same offset.
 
-POWER_TABLE
+| state | power at tt, 3.3 V, clock at 20 MHz | of which | from |
+|---|---|---|---|
+| IDLE | 0.77 uW | vdd 0.39 (mostly the follower's trickle), logic 0.38, bias line 0 | sleep bench |
+| HOLD | 0.75 uW | vdd 0.37, logic 0.38, bias line 0 | sleep bench |
+| WAKE, STORE (500 uA) | 55.5 uW | OTA, VDN generator and flag detector, with the bias line | power bench, STORE |
+| STIM (500 uA into 4 kohm) | 60.9 uW | the same, quiescent, the load current apart | power bench |
 
-An array of 1000 channels that are idle or holding draws POWER_ARRAY at typical.
+The sleep bench reads vdd, the 1.2 V supply and the bias line over 1 us of each state:
+the channel (extracted core, the other cells as schematics) with its logic event-driven, and
+the logic alone as kit transistors with the clock running; the power bench runs the
+channel with its logic event-driven. Both figures come from their runs at tt on this
+landing's circuit.
+
+An array of 1000 channels that are idle or holding draws about 0.77 mW at typical (0.77 uW a
+channel), against 49 mW before the sleep mode.
 
 ### Integration
 

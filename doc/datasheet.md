@@ -146,7 +146,18 @@ follower keeps a trickle of 0.07 to 0.13 uA. A store or stimulation request wake
 line raises store 30 clocks ahead, during the current channel's storage, so the wake costs
 the line no time.
 
-SLEEP_POWER_TABLE
+| state | power at tt, 3.3 V, clock at 20 MHz | of which | from |
+|---|---|---|---|
+| IDLE | 0.77 uW | vdd 0.39 (mostly the follower's trickle), logic 0.38, bias line 0 | sleep bench |
+| HOLD | 0.75 uW | vdd 0.37, logic 0.38, bias line 0 | sleep bench |
+| WAKE, STORE (500 uA) | 55.5 uW | OTA, VDN generator and flag detector, with the bias line | power bench, STORE |
+| STIM (500 uA into 4 kohm) | 60.9 uW | the same, quiescent, the load current apart | power bench |
+
+The sleep bench reads vdd, the 1.2 V supply and the bias line over 1 us of each state:
+the channel (extracted core, the other cells as schematics) with its logic event-driven, and
+the logic alone as kit transistors with the clock running; the power bench runs the
+channel with its logic event-driven. Both figures come from their runs at tt on this
+landing's circuit.
 
 ## Self-test
 
