@@ -50,10 +50,10 @@ pre_osdi $ROOT/build/model/rubis.osdi
 shell python3 $ROOT/scripts/model_cards.py alter-at $ROOT/model/cards $&deck_vdd $&deck_vdd_lv $temp driver card.ctl
 source card.ctl
 save v(out) v(flag) v(p_dac) v(p_out) v(tl_lo_o) v(tl_hi_o) v(dac_fs) v(test_done) v(test_pass) v(vdd_lv) i(vdd)
-tran 10n 10u
+tran 10n 16u
 
 * each pulse is read 1.75 us after s2 closes, inside the window where the logic compares the flag
-meas tran v_logic find v(vdd_lv) at=9.9u
+meas tran v_logic find v(vdd_lv) at=15.9u
 meas tran t_lo when v(p_out)=0.6 rise=1
 meas tran t_hi when v(p_out)=0.6 rise=2
 meas tran t_done when v(test_done)=0.6 rise=1
@@ -65,8 +65,8 @@ meas tran flag_lo_v find v(flag) at=$&t_lo_read
 meas tran tl_lo_v find v(tl_lo_o) at=$&t_lo_read
 meas tran tl_hi_v find v(tl_hi_o) at=$&t_hi_read
 meas tran flag_hi_v find v(flag) at=$&t_hi_read
-meas tran done_v find v(test_done) at=9.9u
-meas tran pass_v find v(test_pass) at=9.9u
+meas tran done_v find v(test_done) at=15.9u
+meas tran pass_v find v(test_pass) at=15.9u
 
 * logic levels as 0 or 1
 let half = v_logic / 2

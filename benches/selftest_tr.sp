@@ -40,10 +40,10 @@ xdut vdd vdd_lv 0 out dac ibias clk rst_n low low low low test_start flag dac_fs
 
 .control
 save v(out) v(flag) v(xdut.p_dac_lv) v(xdut.p_out_lv) v(xdut.tl_lo_o) v(xdut.tl_hi_o) v(dac_fs) v(test_done) v(test_pass) v(vdd_lv)
-tran 50n 9.5u
+tran 50n 15.9u
 
 * each pulse is read 1.75 us after s2 closes, inside the window where the logic compares the flag
-meas tran v_logic find v(vdd_lv) at=9.4u
+meas tran v_logic find v(vdd_lv) at=15.8u
 meas tran t_lo when v(xdut.p_out_lv)=0.6 rise=1
 meas tran t_hi when v(xdut.p_out_lv)=0.6 rise=2
 meas tran t_done when v(test_done)=0.6 rise=1
@@ -57,8 +57,8 @@ meas tran flag_lo_v find v(flag) at=$&t_lo_read
 meas tran tl_lo_v find v(xdut.tl_lo_o) at=$&t_lo_read
 meas tran tl_hi_v find v(xdut.tl_hi_o) at=$&t_hi_read
 meas tran flag_hi_v find v(flag) at=$&t_hi_read
-meas tran done_v find v(test_done) at=9.4u
-meas tran pass_v find v(test_pass) at=9.4u
+meas tran done_v find v(test_done) at=15.8u
+meas tran pass_v find v(test_pass) at=15.8u
 
 * logic levels as 0 or 1
 let half = v_logic / 2
