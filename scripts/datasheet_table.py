@@ -47,6 +47,15 @@ ROWS = (
     ("Model output resistance over the transistors'", "500 uA, 1.4 to 1.6 V, committed card",
      "model_card_rout", "0.9 to 1.1", "", CORNERS, "model against extracted core"),
     ("Quiescent power", "amplifier, bias and flag detector", "power", "80 max", "uW", ("tt",), CORE),
+    ("Hold droop", "31 uA, 1 ms of sleeping hold, worst output", "droop_low", "2 max", "%/ms", CORNERS, CORE),
+    ("Power asleep", "IDLE, clock running at 20 MHz", "sleep_idle_power", "1 max", "uW", ("tt",),
+     CORE + ", logic as kit transistors"),
+    ("Power asleep", "HOLD, clock running at 20 MHz", "sleep_hold_power", "1 max", "uW", ("tt",),
+     CORE + ", logic as kit transistors"),
+    ("vdn at the end of WAKE", "against its settled value, vc parked", "wake_vdn", "80 max", "uV", CORNERS, CORE),
+    ("OTA tail current at the end of WAKE", "against its settled value", "wake_tail", "0.1 max", "%", CORNERS, CORE),
+    ("OTA fold currents at the end of WAKE", "against their settled values", "wake_fold", "0.1 max", "%", CORNERS,
+     CORE),
 )
 
 
