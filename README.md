@@ -29,6 +29,43 @@ OTA output, the cascode gate, doubles as the compliance monitor.
 
 ## Results
 
+### Runs of this landing
+
+This landing adds the sleep mode, the shielded store cell, the rebuilt flag detector and the
+review's bench and model repairs. Its clean-clone `.ci/run` (commit 9782265) was started but
+had not finished when these notes were written: with the 30-clock wake ahead of every
+storage and stimulation, each whole-driver bench simulates about four times as many clock
+edges, and its copy bench took 517 to 587 s a corner against 115 to 149 s before on the
+same machine (2.4 times the time points), so the run takes well over the 30 minutes it aims
+at. The figures below are from the runs that were made, each named; "extracted core" as
+in the next section.
+
+| row | limit | figure | where | from (run) | status |
+|---|---|---|---|---|---|
+| copy error, 500 uA / 31 uA | 3 % | 0.40 % (ss_cold) / 0.76 % (ff_hot) | all four corners | extracted core, clean-clone CI of 9782265 (nominal runs) | met |
+| copy error after 1 ms of sleeping HOLD, 500 uA / 31 uA | 3 % | 0.35 % / 2.11 % | ff_hot | extracted core, hold bench at ff_hot | met |
+| headroom, flag loss at 500 uA / 31 uA (against the twin) | 2 %, 5 % | 0.031 %, 1.23 % / 2.89 % | tt | extracted core, compliance bench at tt | met |
+| output resistance | 5 MOhm | 205.6 MOhm | tt | extracted core, rout bench at tt | met |
+| hold droop, 31 uA, whole channel | 2 %/ms | 0.0014 %/ms (tt) | tt | extracted core, droop bench at tt | met |
+| switch states and order, logic as transistors | 0 errors | 0, and 0.34 % at the load | tt | phases bench at tt | met |
+| test loads, flag low and high | low, high | low, high | tt | testload bench at tt | met |
+| quiescent power, STIM and STORE | 80 uW | 60.9 and 55.5 uW | tt | power bench at tt | met |
+| power asleep, IDLE / HOLD, clock at 20 MHz | 1 uW | 0.77 / 0.75 uW | tt | sleep bench at tt | met |
+| vdn at the end of WAKE | 80 uV | 36.7 uV | ss_hot | wake bench, four corners, before the flag and OTA-sink rebuild merged | met |
+| OTA tail / fold currents at the end of WAKE | 0.1 % | 0.0008 % / 0.014 % | ss_hot | the same runs | met |
+| S2 on-resistance, drawn cascode | 80 ohm | 68.2 ohm | ss_hot | rubis_cascode configuration, SIGNOFF PASS | met |
+| step on g from S1 / Sbp, 31 uA | 0.35 / 0.2 mV | -0.57 / -0.13 mV | ss_hot / ff_hot | switches bench, extracted store cell | S1 missed (pending), Sbp met |
+| model rows (model, model_flag, model_rout, model_card, model_card_rout) | 2 %, 20 mV, 0.9..1.1, 0.5 %, 0.9..1.1 | 0.197 %, 12.6 mV, 0.9989, 0.144 %, 1.018 | four corners | model bench of make model-cards (e2b770d) | met |
+| flag trip below vdd / detector current | 0.75..1.25 V / 2 uA | 0.98..1.21 V / 1.53 uA | corners and crossings | schematic flag detector, flag bench | met |
+| logic bench, planted logic faults | 0 failures | 0; faults 3767, 35571, 10 failures | | RTL in Icarus | met, caught |
+| store cell configuration | DRC, LVS, coupling | 0, match, 0.0012 fF | | rubis_store.toml, SIGNOFF PASS | met |
+
+The four-cycle and storage-speed benches, the self-test benches and the mismatch samples of
+this landing had not finished at any corner when these notes were written; the table of
+the next section is the last whole run, of the circuit before this landing.
+
+### Last whole run (3f80254, before this landing)
+
 The figures below come from the clean-clone run of `.ci/run` on commit 3f80254 (`signoff
 run` on each configuration in `signoff/`, four corners, eight fixed-seed mismatch samples
 for the copy rows), which ended SIGNOFF OPEN for the driver, with only the two pedestal

@@ -683,3 +683,19 @@ moved by more than a fifth of their margin:
   for the rest of a HOLD of up to 1 ms. IDLE right after power-up did the same (0.216 uA
   1 to 2 us after reset, 0.126 uA a microsecond later), so the bench reads IDLE 20 us after
   power-up; the first reading, 1.09 uW at tt, had missed the 1 uW row.
+
+## Whole-driver benches with the wake
+
+- Symptom: the copy bench took 517 to 587 s a corner in the clean-clone run of 9782265,
+  against 115 to 149 s before the sleep mode on the same machine; the compliance, droop and
+  phases benches took 20 to 29 minutes at tt on a loaded machine. The whole `.ci/run` runs
+  far over its 30 minutes.
+- Cause: every storage and stimulation now starts with a 30-clock wake, and the benches
+  clock the logic through it: the copy bench simulates 79 clock edges in place of 19, and
+  its run has 2.4 times the time points. Each clock edge passes through kit transistors (the
+  bench's clock inverter and the event-driven logic's input buffers) with the whole
+  extracted channel in the same matrix.
+- Fix: open. The benches' time-outs are an hour; cheaper clock edges in the whole-driver
+  benches (an ideal 1 ns clock edge at the event-driven logic's bridge in place of the kit
+  inverter, or the logic's wake counted on a bench clock that the analog side never sees)
+  are the next step, to be measured against the present edges before they replace them.
