@@ -57,8 +57,7 @@ def text(name, clock, header, netlist, times):
     inputs = INPUTS.format(rise=rise, rise_edge=rise + 1e-9, fall=fall, fall_edge=fall + 1e-9)
     return ((ROOT / "benches" / name).read_text()
             .replace("$SIGNOFF_HEADER", header).replace("$SIGNOFF_NETLIST", netlist).replace("$ROOT", str(ROOT))
-            .replace("CLOCK_AND_INPUTS", clock + "\n" + inputs).replace("STOP", f"{stop:.9g}")
-            .replace("WINDOWS\n", ""))
+            .replace("CLOCK_AND_INPUTS", clock + "\n" + inputs).replace("STOP", f"{stop:.9g}"))
 
 
 def main():

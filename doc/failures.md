@@ -699,3 +699,15 @@ moved by more than a fifth of their margin:
   benches (an ideal 1 ns clock edge at the event-driven logic's bridge in place of the kit
   inverter, or the logic's wake counted on a bench clock that the analog side never sees)
   are the next step, to be measured against the present edges before they replace them.
+
+## A retargeted wake inside another channel's line
+
+- Symptom: a review of the sleep mode as built found that a store arriving during a wake
+  headed for stimulation went to STORE_ENTER at the end of that same wake: raised right
+  after another channel's store fell, it could close Sdac 3 edges later, while the other
+  channel still owned the shared line (about 15 % of copy error at 500 uA by charge sharing,
+  hand estimate).
+- Cause: the retarget kept the wake's count, so the delay from a store request to Sdac
+  closing ran from 3 to 32 edges, where the port rule counts on 32.
+- Fix: the retarget counts a whole wake from the store; the logic bench's directed case and
+  its reference model check it, and the three planted logic faults still fail it.
