@@ -38,14 +38,14 @@ rleak_low lmid_low out_low 100meg
 
 * the store and stim requests rise 30 clocks (N_WAKE) ahead of the phase they start, so that
 * the channel wakes first; the clock runs through each wake
-* clock only around each change of phase, 20 MHz, through a kit inverter, so it rests high and
+* clock only around each change of phase, 20 MHz, inverted by an ideal source, so it rests high and
 * rises 25 ns after each source pulse starts
 vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
 vclk1s clk1s clk1 pulse(0 {vdd_lv} 1.85u 1n 1n 24n 50n 34)
 vclk2 clk2 clk1s pulse(0 {vdd_lv} 3.85u 1n 1n 24n 50n 6)
 vclk3 clk3 clk2 pulse(0 {vdd_lv} 5.05u 1n 1n 24n 50n 33)
 vclk4 clk_in clk3 pulse(0 {vdd_lv} 106.55u 1n 1n 24n 50n 3)
-xclk clk clk_in vdd_lv 0 sg13g2_inv_1
+eclk clk 0 vdd_lv clk_in 1
 
 * logic inputs, 1 ns edges, each through a kit buffer; a 1 kohm source resistance on a
 * few fF of gate stalls the solver, so the kit cells take the edges directly

@@ -49,7 +49,7 @@ rload_b vdd out_b 4k
 .option cshunt=1e-15
 
 * one clock for both channels, as in an array, stopped in every steady phase: 20 MHz bursts
-* around each change of either channel and through each wake, through a kit inverter, so it
+* around each change of either channel and through each wake, inverted by an ideal source, so it
 * rests high and rises 25 ns after each source pulse starts
 vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
 vclk2 clk2 clk1 pulse(0 {vdd_lv} 1.85u 1n 1n 24n 50n 54)
@@ -68,7 +68,7 @@ vclk14 clk14 clk13 pulse(0 {vdd_lv} 313.85u 1n 1n 24n 50n 54)
 vclk15 clk15 clk14 pulse(0 {vdd_lv} 316.55u 1n 1n 24n 50n 6)
 vclk16 clk16 clk15 pulse(0 {vdd_lv} 317.05u 1n 1n 24n 50n 33)
 vclk17 clk_in clk16 pulse(0 {vdd_lv} 417.05u 1n 1n 24n 50n 3)
-xclk clk clk_in vdd_lv 0 sg13g2_inv_1
+eclk clk 0 vdd_lv clk_in 1
 
 * logic inputs, 1 ns edges, each through a kit buffer; a 1 kohm source resistance on a
 * few fF of gate stalls the solver, so the kit cells take the edges directly. Each store rises

@@ -21,13 +21,13 @@ rload vdd_bench out 4k
 
 * the store and stim requests rise 30 clocks (N_WAKE) ahead of the phase they start, so that
 * the channel wakes first; the clock runs through each wake
-* clock only around each change of phase, 20 MHz, through a kit inverter, so it rests high and
+* clock only around each change of phase, 20 MHz, inverted by an ideal source, so it rests high and
 * rises 25 ns after each source pulse starts
 vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
 vclk2 clk2 clk1 pulse(0 {vdd_lv} 4.45u 1n 1n 24n 50n 34)
 vclk3 clk3 clk2 pulse(0 {vdd_lv} 9.05u 1n 1n 24n 50n 6)
 vclk4 clk_in clk3 pulse(0 {vdd_lv} 9.75u 1n 1n 24n 50n 33)
-xclk clk clk_in vdd_lv 0 sg13g2_inv_1
+eclk clk 0 vdd_lv clk_in 1
 
 * idle to 4.4 us, wake and store to 9 us, hold, wake and stim from 9.7 us
 vrst rst_n_in 0 pwl(0 0 188n 0 189n {vdd_lv})

@@ -29,9 +29,9 @@ xtestload out en_lo_b en_hi_b vdd rubis_testload
 * electrode: only the test loads and 20 pF of wiring
 cout out 0 20p
 
-* 20 MHz clock through a kit inverter, running through the whole test
+* 20 MHz clock inverted by an ideal source, running through the whole test
 vclk clk_in 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n)
-xclk clk clk_in vdd_lv 0 sg13g2_inv_1
+eclk clk 0 vdd_lv clk_in 1
 
 * reset, then one test_start; the user's own controls stay low
 vrst rst_n_in 0 pwl(0 0 188n 0 189n {vdd_lv})

@@ -59,7 +59,7 @@ rload5 l5 out5 4k
 rload6 l6 out6 4k
 
 * clocks stopped in every steady phase, one gated clock for each length of storage,
-* through kit inverters; each rests high and rises 25 ns after its source pulse starts
+* inverted by ideal sources; each rests high and rises 25 ns after its source pulse starts
 vclkl1 clkl1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
 vclkl1s clkl1s clkl1 pulse(0 {vdd_lv} 1.85u 1n 1n 24n 50n 34)
 vclkl2 clkl2 clkl1s pulse(0 {vdd_lv} 5.35u 1n 1n 24n 50n 6)
@@ -67,7 +67,7 @@ vclkl3 clkl3 clkl2 pulse(0 {vdd_lv} 6.05u 1n 1n 24n 50n 34)
 vclkl4 clkl4 clkl3 pulse(0 {vdd_lv} 12.65u 1n 1n 24n 50n 6)
 vclkl5 clkl5 clkl4 pulse(0 {vdd_lv} 13.05u 1n 1n 24n 50n 33)
 vclkl6 clkl_in clkl5 pulse(0 {vdd_lv} 18.05u 1n 1n 24n 50n 3)
-xclkl clk_long clkl_in vdd_lv 0 sg13g2_inv_1
+eclkl clk_long 0 vdd_lv clkl_in 1
 vclks1 clks1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
 vclks1s clks1s clks1 pulse(0 {vdd_lv} 1.85u 1n 1n 24n 50n 34)
 vclks2 clks2 clks1s pulse(0 {vdd_lv} 5.35u 1n 1n 24n 50n 6)
@@ -75,14 +75,14 @@ vclks3 clks3 clks2 pulse(0 {vdd_lv} 9.05u 1n 1n 24n 50n 34)
 vclks4 clks4 clks3 pulse(0 {vdd_lv} 11.05u 1n 1n 24n 50n 6)
 vclks5 clks5 clks4 pulse(0 {vdd_lv} 13.05u 1n 1n 24n 50n 33)
 vclks6 clks_in clks5 pulse(0 {vdd_lv} 18.05u 1n 1n 24n 50n 3)
-xclks clk_short clks_in vdd_lv 0 sg13g2_inv_1
+eclks clk_short 0 vdd_lv clks_in 1
 vclkq1 clkq1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
 vclkq1s clkq1s clkq1 pulse(0 {vdd_lv} 1.85u 1n 1n 24n 50n 34)
 vclkq2 clkq2 clkq1s pulse(0 {vdd_lv} 5.35u 1n 1n 24n 50n 6)
 vclkq3 clkq3 clkq2 pulse(0 {vdd_lv} 9.55u 1n 1n 24n 50n 41)
 vclkq4 clkq4 clkq3 pulse(0 {vdd_lv} 13.05u 1n 1n 24n 50n 33)
 vclkq5 clkq_in clkq4 pulse(0 {vdd_lv} 18.05u 1n 1n 24n 50n 3)
-xclkq clk_250ns clkq_in vdd_lv 0 sg13g2_inv_1
+eclkq clk_250ns 0 vdd_lv clkq_in 1
 
 * logic inputs, 1 ns edges, each through a kit buffer; a 1 kohm source resistance on a
 * few fF of gate stalls the solver, so the kit cells take the edges directly: a store of the

@@ -42,13 +42,14 @@ xstore store store_in vdd_bench_lv 0 sg13g2_buf_1
 """
 
 # 20 MHz through a kit inverter on the bench's supply, so it rests high and rises 25 ns after
-# each source pulse starts
+# each source pulse starts; the analog run's bursts are inverted by an ideal source, since its
+# logic is event-driven and its clock pin reaches only the bridge
 RUNNING = "vclk clk_in 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n)\nxclk clk clk_in vdd_bench_lv 0 sg13g2_inv_1\n"
 BURSTS = ("* the clock only around each change: reset, the wake and storage, the edges into hold\n"
           "vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)\n"
           "vclk2 clk2 clk1 pulse(0 {vdd_lv} 20.05u 1n 1n 24n 50n 34)\n"
           "vclk3 clk_in clk2 pulse(0 {vdd_lv} 22.05u 1n 1n 24n 50n 9)\n"
-          "xclk clk clk_in vdd_bench_lv 0 sg13g2_inv_1\n")
+          "eclk clk 0 vdd_bench_lv clk_in 1\n")
 
 
 def text(name, clock, header, netlist, times):

@@ -9,10 +9,14 @@ cline line 0 2p
 cref ref vdd 1p
 .ends bench_dac
 
-* 1 uA bias from a PMOS mirror
+* 1 uA bias from a PMOS mirror, with 1 pF of line as a bias line across an array would have.
+* The channel opens its ibias input asleep, so a bare line rose to vdd in sleep and the solver
+* stopped ("timestep too small" on ibias) where the phases bench woke the channel for its
+* stimulation
 .subckt bench_bias ibias vdd
 iref ref 0 pwl(0 0 100n 0 200n 1u)
 xref ref ref vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
 xout ibias ref vdd vdd sg13_hv_pmos w=4u l=4u ng=1 m=1
 cref ref vdd 1p
+cline ibias 0 1p
 .ends bench_bias

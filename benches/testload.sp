@@ -19,7 +19,7 @@ cout out 0 20p
 
 * the store and stim requests rise 30 clocks (N_WAKE) ahead of the phase they start, so that
 * the channel wakes first; the clock runs through each wake
-* clock only around each change of phase, 20 MHz, through a kit inverter, so it rests high and
+* clock only around each change of phase, 20 MHz, inverted by an ideal source, so it rests high and
 * rises 25 ns after each source pulse starts
 vclk1 clk1 0 pulse(0 {vdd_lv} 200n 1n 1n 24n 50n 3)
 vclk1s clk1s clk1 pulse(0 {vdd_lv} 1.85u 1n 1n 24n 50n 34)
@@ -30,7 +30,7 @@ vclk5 clk5 clk4 pulse(0 {vdd_lv} 10.35u 1n 1n 24n 50n 34)
 vclk6 clk6 clk5 pulse(0 {vdd_lv} 12.55u 1n 1n 24n 50n 6)
 vclk7 clk7 clk6 pulse(0 {vdd_lv} 14.05u 1n 1n 24n 50n 33)
 vclk8 clk_in clk7 pulse(0 {vdd_lv} 19.05u 1n 1n 24n 50n 3)
-xclk clk clk_in vdd_lv 0 sg13g2_inv_1
+eclk clk 0 vdd_lv clk_in 1
 
 * store, stimulate into the low load; store again, stimulate into the high load
 vrst rst_n_in 0 pwl(0 0 188n 0 189n {vdd_lv})

@@ -2,8 +2,10 @@
 """Write the event-driven view of the whole logic (self-test and phase generator).
 
 The gate-level netlist runs in Icarus inside one d_cosim instance, with kit cells at its
-edges as in the phase generator's views: a kit buffer loads every input pin and the
-adc_bridge reads the pin itself, and every output is a dac_bridge edge into a kit buffer.
+edges as in the phase generator's views: a kit buffer loads every input pin but the clock
+and the adc_bridge reads the pin itself, and every output is a dac_bridge edge into a kit
+buffer. The clock pin has no load buffer, as in scripts/cosim_netlist.py: the benches drive
+it from an ideal source, because a kit cell on it tripled the time points of every clock period.
 The bridges take the ports in the order that the netlist declares them, inputs first.
 """
 
@@ -49,9 +51,9 @@ def main(netlist, output):
         "",
         f".subckt {NAME} {' '.join(inputs + outputs)} vdd_lv vss",
         "",
-        "* inputs: a kit buffer loads each pin, and the bridge reads the pin",
+        "* inputs: a kit buffer loads each pin but the clock, and the bridge reads the pin",
     ]
-    lines += [f"xin_{name} {name}_load {name} vdd_lv vss sg13g2_buf_1" for name in inputs]
+    lines += [f"xin_{name} {name}_load {name} vdd_lv vss sg13g2_buf_1" for name in inputs if name != "clk"]
     lines.append(f"ain [{' '.join(inputs)}] [{' '.join(n + '_d' for n in inputs)}] logic_in")
     lines.append("")
     lines.append(f"alogic [{' '.join(n + '_d' for n in inputs)}] [{' '.join(n + '_d' for n in outputs)}] logic_gates")

@@ -3,8 +3,13 @@
 
 Each subcircuit runs one, two, four or six channels' gate-level logic in a single d_cosim
 instance (benches/rubis_phase_bank.v compiled by Icarus), with kit cells at its edges:
-every input pin is loaded by one kit buffer and read by an adc_bridge, and every output
-is a dac_bridge edge into a kit buffer that drives the level shifter.
+every input pin but the clock is loaded by one kit buffer and read by an adc_bridge, and every
+output is a dac_bridge edge into a kit buffer that drives the level shifter.
+
+The clock pin has no load buffer: in a channel the clock reaches only the logic, and the
+benches drive it from an ideal source straight into its bridge. A kit cell on the clock put
+about a hundred time points of the whole channel's solution into every clock period, three
+times as many as the source's own edges need.
 
 The bridges read the pins themselves, not the load buffers, so that channels whose pins
 share a net see their input events at exactly the same time. d_cosim drops input events
@@ -29,9 +34,9 @@ def subcircuit(channels):
     ports = [pin(name, c, channels) for c in order for name in INPUTS + OUTPUTS]
     lines = [f".subckt {NAMES[channels]} {' '.join(ports)} vdd_lv vss", ""]
 
-    lines.append("* inputs: a kit buffer loads each pin, and the bridge reads the pin")
+    lines.append("* inputs: a kit buffer loads each pin but the clock, and the bridge reads the pin")
     for c in order:
-        for name in INPUTS:
+        for name in INPUTS[1:]:
             net = pin(name, c, channels)
             lines.append(f"xin_{net} {net}_load {net} vdd_lv vss sg13g2_buf_1")
     analog = [pin(name, c, channels) for name in INPUTS for c in order]

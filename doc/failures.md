@@ -695,10 +695,32 @@ moved by more than a fifth of their margin:
   its run has 2.4 times the time points. Each clock edge passes through kit transistors (the
   bench's clock inverter and the event-driven logic's input buffers) with the whole
   extracted channel in the same matrix.
-- Fix: open. The benches' time-outs are an hour; cheaper clock edges in the whole-driver
-  benches (an ideal 1 ns clock edge at the event-driven logic's bridge in place of the kit
-  inverter, or the logic's wake counted on a bench clock that the analog side never sees)
-  are the next step, to be measured against the present edges before they replace them.
+- Fix: the clock of the event-driven logic is an ideal source straight into its bridge: the
+  benches invert their pulse train with a controlled source in place of the kit inverter,
+  and the generated views (scripts/cosim_netlist.py, scripts/cosim_logic.py) put no load
+  buffer on the clock pin, which in a channel reaches only the logic. The copy bench at tt
+  (hand runs of the same deck): 11 947 time points and 242 s with the kit cells, 6 384 points
+  and 116 s without, copy errors 0.32828/0.47223 % against 0.32808/0.47258 %. KLU in place
+  of Sparse 1.3 then took 88 s for the same figures to four digits, and xtrtol=7 (ngspice's
+  own trtol, which it lowers to 1 when a deck holds XSPICE devices) took 0.7 of the time with
+  no figure moved by more than 0.01 percentage point (comparison in signoff/rubis.toml). The
+  benches that clock kit transistors themselves (phases, and the logic run of the sleep
+  bench) keep the kit inverter. Cycles, settle, compliance, phases and the sleep bench still
+  run over 5 minutes a corner on a loaded machine (11, 12, 6, 19 and 15 minutes at tt).
+
+## Phases bench stopped at the wake into stimulation
+
+- Symptom: with the logic rebuilt for the retargeted wake and the wider S2, the phases bench
+  (phase logic as kit transistors) stopped at tt with "timestep too small" on ibias at 9.8 us,
+  a clock edge after the stim wake had begun, with Sparse 1.3 and with KLU alike. The same
+  deck stopped at 9.81 us ran through that edge.
+- Cause: the channel opens its ibias input asleep, so the bench's bias line, a bare PMOS
+  mirror output with about 1 fF, rose to vdd in sleep and fell back through the input switch
+  within the wake's first clock edges; the solver failed on that node in step with the edges
+  of the transistor-level logic.
+- Fix: the bench's bias source carries 1 pF of line (benches/sources.inc), as a bias line
+  across an array would have; the phases bench then ran through at tt (sequence errors 0,
+  copy error 0.344 %).
 
 ## A retargeted wake inside another channel's line
 
