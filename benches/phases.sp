@@ -5,9 +5,11 @@ phase logic as kit transistors: reset, one storage of 500 uA and one stimulation
 .include $ROOT/build/logic/sg13g2_stdcell.spice
 .include $ROOT/benches/sources.inc
 
-* 1 fF on every node for wiring; without it the solver stopped with "timestep too small" in
-* the wake before storage
-.option cshunt=1e-15
+* 10 fF on every node for wiring, as the kit logic's routed nets carry; with 1 fF the solver
+* stopped with "timestep too small" on the bench's bias and dac lines where the transistor
+* logic woke the channel or began its storage, at a different edge at each corner, and with
+* none it stopped in the wake before storage
+.option cshunt=1e-14
 
 * supplies, ramped so that the operating point is the unpowered one
 vdd vdd 0 pwl(0 0 100n {vdd})

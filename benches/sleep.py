@@ -63,11 +63,21 @@ def text(name, clock, header, netlist, times):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    # the event-driven logic names its compiled model by $ROOT, which ngspice does not expand
+    # the event-driven logic names its compiled models by $ROOT, which ngspice does not expand,
+    # and ngspice folds the case of a model line, so a path with capitals would not open: the
+    # models are linked into the run folder under lower-case names
     cosim = ROOT / "build/logic/rubis_phase_cosim.spice"
     if not cosim.is_file():
         raise BenchError(f"{cosim} not found; make logic writes it")
-    (folder / "rubis_phase_cosim.spice").write_text(cosim.read_text().replace("$ROOT", str(ROOT)))
+    views = cosim.read_text()
+    for model in sorted((ROOT / "build/logic").glob("rubis_phase_x*.vvp")):
+        link = folder / f"cosim_{model.stem.rsplit('_', 1)[-1].lower()}.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(model)
+        views = views.replace(f"$ROOT/build/logic/{model.name}", f"./{link.name}")
+    if "$ROOT" in views:
+        raise BenchError(f"{cosim} names a file that the bench does not link")
+    (folder / "rubis_phase_cosim.spice").write_text(views)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vdd_lv = float(os.environ.get("SIGNOFF_VDD_LV", "1.2"))

@@ -700,13 +700,19 @@ moved by more than a fifth of their margin:
   and the generated views (scripts/cosim_netlist.py, scripts/cosim_logic.py) put no load
   buffer on the clock pin, which in a channel reaches only the logic. The copy bench at tt
   (hand runs of the same deck): 11 947 time points and 242 s with the kit cells, 6 384 points
-  and 116 s without, copy errors 0.32828/0.47223 % against 0.32808/0.47258 %. KLU in place
-  of Sparse 1.3 then took 88 s for the same figures to four digits, and xtrtol=7 (ngspice's
-  own trtol, which it lowers to 1 when a deck holds XSPICE devices) took 0.7 of the time with
-  no figure moved by more than 0.01 percentage point (comparison in signoff/rubis.toml). The
-  benches that clock kit transistors themselves (phases, and the logic run of the sleep
-  bench) keep the kit inverter. Cycles, settle, compliance, phases and the sleep bench still
-  run over 5 minutes a corner on a loaded machine (11, 12, 6, 19 and 15 minutes at tt).
+  and 116 s without, copy errors 0.32828/0.47223 % against 0.32808/0.47258 %. The benches
+  that clock kit transistors themselves (phases, and the logic run of the sleep bench) keep
+  the kit inverter.
+- Two solver settings were tried on top and dropped. KLU in place of Sparse 1.3 gave the same
+  copy figures to four digits in three quarters of the time, and xtrtol=7 (ngspice's own
+  trtol, which it lowers to 1 where a deck holds XSPICE devices) took 0.7 of the time with no
+  figure of six benches at tt moved by more than 0.01 percentage point. In the clean-clone
+  run of 2b5aa6f, KLU failed the stability bench's operating point at tt and ss_cold
+  ("singular matrix", gmin and source stepping failed) and stopped the phases bench at three
+  corners, KLU with xtrtol=7 stopped the test-load bench at ss_hot, and xtrtol=7 alone let
+  the event-driven logic see time run backwards in the output-resistance bench at ss_hot
+  ("time reversal ... in Icarus Shim VPI": steps rejected after the logic had been called).
+  Hand runs of those decks with either setting removed ran through.
 
 ## Phases bench stopped at the wake into stimulation
 
@@ -718,9 +724,17 @@ moved by more than a fifth of their margin:
   mirror output with about 1 fF, rose to vdd in sleep and fell back through the input switch
   within the wake's first clock edges; the solver failed on that node in step with the edges
   of the transistor-level logic.
-- Fix: the bench's bias source carries 1 pF of line (benches/sources.inc), as a bias line
-  across an array would have; the phases bench then ran through at tt (sequence errors 0,
-  copy error 0.344 %).
+- Fix, first attempt: the bench's bias source carries 1 pF of line (benches/sources.inc), as
+  a bias line across an array would have; the phases bench then ran through at tt (sequence
+  errors 0, copy error 0.344 %), but the clean-clone run of 2b5aa6f stopped it at ff_hot
+  (4.55 us, on clk), ss_cold (6.05 us, on the dac line) and ss_hot (9.8 us, on xbias.ref),
+  with KLU; hand runs with Sparse 1.3 stopped at ff_hot and ss_cold at the same edges, and
+  so did the ff_hot deck with gmin at 1e-11, with 1e12 ohm from every node to ground, and
+  without the 1 pF. Trapezoidal integration moved the stop to 9.1 us; clock edges of 3 ns in
+  place of 1 ns moved it to 4.68 us at tt and ss_cold.
+- Fix: 10 fF on every node of this bench (cshunt 1e-14 in place of 1e-15), as routed nets of
+  the kit logic carry; the ff_hot deck then ran through with sequence errors 0 and a copy
+  error of 0.348 %, in 27 minutes on a loaded machine.
 
 ## A retargeted wake inside another channel's line
 
@@ -733,3 +747,14 @@ moved by more than a fifth of their margin:
   closing ran from 3 to 32 edges, where the port rule counts on 32.
 - Fix: the retarget counts a whole wake from the store; the logic bench's directed case and
   its reference model check it, and the three planted logic faults still fail it.
+
+## Sleep bench could not open the event-driven logic from a path with capitals
+
+- Symptom: in the clean-clone run of 2b5aa6f, from a folder whose name held capitals, the
+  sleep bench's analog run stopped at once: "rubis_phase_x1.vvp: Unable to open input file",
+  naming the folder in lower case.
+- Cause: ngspice folds the case of a model line, sim_args too, and the bench wrote the
+  compiled logic's absolute path into it; the decks that signoff runs name a link in their
+  run folder instead.
+- Fix: the bench links the compiled models into its run folder under lower-case names and
+  names the links (benches/sleep.py).
