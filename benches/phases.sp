@@ -90,10 +90,12 @@ meas tran s6 find wake at=14u
 let errors = errors + (s1 ne 0) + (s2 ne 1) + (s3 ne 0) + (s4 ne 1) + (s5 ne 0) + (s6 ne 1)
 
 * the channel wakes for 30 clocks before s1 and s2 close, and sleeps in hold
-meas tran t_woken when v(xdut.xcore.p_wake)=half rise=1
-meas tran t_s1_closed when v(xdut.xcore.p_smp)=half rise=1
-meas tran t_woken_stim when v(xdut.xcore.p_wake)=half rise=2
-meas tran t_s2_closed when v(xdut.xcore.p_out)=half rise=1
+* timed from 1 us, after reset: while the supplies ramp, before the logic's reset holds them,
+* the shifters' outputs may follow vdd (doc/failures.md)
+meas tran t_woken when v(xdut.xcore.p_wake)=half rise=1 from=1u
+meas tran t_s1_closed when v(xdut.xcore.p_smp)=half rise=1 from=1u
+meas tran t_woken_stim when v(xdut.xcore.p_wake)=half rise=2 from=1u
+meas tran t_s2_closed when v(xdut.xcore.p_out)=half rise=1 from=1u
 let errors = errors + (t_s1_closed - t_woken lt 1.49u) + (t_s2_closed - t_woken_stim lt 1.49u)
 
 * storage to hold, one clock apart: sbp opens, s1 opens, sdac opens with park on, sbp closes

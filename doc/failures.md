@@ -734,7 +734,13 @@ moved by more than a fifth of their margin:
   place of 1 ns moved it to 4.68 us at tt and ss_cold.
 - Fix: 10 fF on every node of this bench (cshunt 1e-14 in place of 1e-15), as routed nets of
   the kit logic carry; the ff_hot deck then ran through with sequence errors 0 and a copy
-  error of 0.348 %, in 27 minutes on a loaded machine.
+  error of 0.348 %, in 27 minutes on a loaded machine, and tt with 0 errors (0.387 %).
+  At ss_cold and ss_hot it ran through with 2 and 1 sequence errors: the wake and switch
+  timings took their first rise at 50 to 57 ns, where p_wake, p_smp and p_out followed vdd
+  across half supply during the 100 ns supply ramp, before the logic's reset (released at
+  189 ns) held them. Nothing is stored and the DAC line carries no current then; the bench
+  now times the sequence from 1 us. The shifters' state before reset is open: a channel
+  that must not close S2 while its supplies rise needs shifters that power up low.
 
 ## A retargeted wake inside another channel's line
 
