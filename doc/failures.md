@@ -764,3 +764,19 @@ moved by more than a fifth of their margin:
   run folder instead.
 - Fix: the bench links the compiled models into its run folder under lower-case names and
   names the links (benches/sleep.py).
+
+## Event-driven logic saw time run backwards with the ideal clock
+
+- Symptom: in the clean-clone run of b042e9f, the output-resistance bench at ff_hot and
+  ss_cold logged "time reversal (4.0757e-06 -> 4.0757e-06) in Icarus Shim VPI", 3 to 4 ps
+  back, at a clock edge during its storage, and the run counts as failed. The figure itself
+  did not move: 122.63 MOhm at ff_hot and 273.81 at ss_cold, against 122.53 and 273.34 from
+  the same decks with the kit inverter and the clock pin's load buffer put back (hand runs),
+  which logged no reversal.
+- Cause: the logic is called for an input event inside a time step that the solver then
+  rejects; Icarus cannot go back. With the ideal 1 ns edge straight into the bridge the
+  event lands closer to the last accepted point than with the kit inverter's edge, so a
+  rejected step more often falls before it. Seen only in this bench, at two corners.
+- Fix: open. The output-resistance bench keeps its clock through the kit inverter and the
+  load buffer, or every bench does at the cost of the speed-up above; to be decided on a
+  whole clean-clone run.
