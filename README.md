@@ -32,25 +32,27 @@ OTA output, the cascode gate, doubles as the compliance monitor.
 ### Runs of this landing
 
 This landing adds the sleep mode, the shielded store cell, the rebuilt flag detector and the
-review's bench and model repairs. Its clean-clone `.ci/run` (commit 9782265) was started but
-had finished the copy bench's nominal runs and the four-cycle, compliance and output
-resistance benches at every corner when these notes were written: with the 30-clock wake ahead of every
-storage and stimulation, each whole-driver bench simulates about four times as many clock
-edges, and its copy bench took 517 to 587 s a corner against 115 to 149 s before on the
-same machine (2.4 times the time points), so the run takes well over the 30 minutes it aims
-at. The figures below are from the runs that were made, each named; "extracted core" as
-in the next section.
+review's bench and model repairs. Its last clean-clone `.ci/run` (commit b042e9f, on 8
+cores) is not green yet: its output-resistance bench logged a time reversal of the
+event-driven logic at ff_hot and ss_cold, which fails those runs although their figures
+match hand runs without it (doc/failures.md, "Event-driven logic saw time run backwards").
+The 30-clock wake ahead of every storage and stimulation multiplied the clock edges that the
+whole-driver benches simulate; the benches now clock the event-driven logic from an ideal
+source at its bridge (half the time points of the kit inverter), but the whole run still
+takes over an hour on 8 cores, against the 30 minutes it aims at, and the phases bench
+(logic as kit transistors) about half an hour a corner. The figures below are from the runs
+that were made, each named; "extracted core" as in the next section.
 
 | row | limit | figure | where | from (run) | status |
 |---|---|---|---|---|---|
-| four cycles, the line handed over during the wake (function) | 4 | 4 at every corner (worst end current 2.55 %, ss_hot, 500 uA into 4 kohm) | all | extracted core, clean-clone CI of 9782265 | met |
-| copy error, 500 uA / 31 uA | 3 % | 0.40 % (ss_cold) / 0.76 % (ff_hot) | all four corners | extracted core, clean-clone CI of 9782265 (nominal runs) | met |
-| copy error after 1 ms of sleeping HOLD, 500 uA / 31 uA | 3 % | 0.35 % / 2.11 % | ff_hot | extracted core, hold bench at ff_hot | met |
-| headroom, 0.3 V against 1.5 V | 2 % | 0.060 % | ss_hot | extracted core, clean-clone CI of 9782265 | met |
-| flag rises at, 500 uA / 31 uA | 0.3 V | 0.187 V (ss_hot) / 0.093 V (ss_hot) | all | the same run | met |
-| current lost at the flag, 500 uA / 31 uA (against the twin) | 5 % | 2.09 % / 4.90 % | ff_hot | the same run | met (31 uA: 2 % inside, doc/design_review.rst D14) |
-| output resistance | 5 MOhm | 122.6 MOhm | ff_hot | the same run (273.5 at ss_cold) | met |
-| hold droop, 31 uA, whole channel | 2 %/ms | 0.0014 %/ms (tt) | tt | extracted core, droop bench at tt | met |
+| four cycles, the line handed over during the wake (function) | 4 | 4 at every corner (worst end current 2.53 %, ss_hot, 500 uA into 4 kohm) | all | extracted core, clean-clone CI of b042e9f | met |
+| copy error, 500 uA / 31 uA | 3 % | 0.40 % (ss_cold) / 0.76 % (ff_hot) | all four corners | extracted core, clean-clone CI of b042e9f (nominal runs) | met |
+| copy error after 1 ms of sleeping HOLD, 500 uA / 31 uA | 3 % | 0.35 % / 2.11 % | ff_hot | extracted core, clean-clone CI of b042e9f | met |
+| headroom, 0.3 V against 1.5 V | 2 % | 0.18 % | ss_cold | extracted core, clean-clone CI of b042e9f | met |
+| flag rises at, 500 uA / 31 uA | 0.3 V | 0.288 V / 0.099 V | ss_cold | the same run | met (500 uA: 4 % inside) |
+| current lost at the flag, 500 uA / 31 uA (against the twin) | 5 % | 2.06 % / 4.90 % | ff_hot | the same run | met (31 uA: 2 % inside, doc/design_review.rst D14) |
+| output resistance | 5 MOhm | 122.6 MOhm | ff_hot | the same run (273.8 at ss_cold); those two runs logged a time reversal and count as failed | figure met, run failed |
+| hold droop, 31 uA, whole channel | 2 %/ms | 1.34 %/ms | ff_hot | extracted core, clean-clone CI of b042e9f | met |
 | switch states and order, logic as transistors | 0 errors | 0, and 0.34 % at the load | tt | phases bench at tt | met |
 | test loads, flag low and high | low, high | low, high | tt | testload bench at tt | met |
 | quiescent power, STIM and STORE | 80 uW | 60.9 and 55.5 uW | tt | power bench at tt | met |
@@ -64,9 +66,8 @@ in the next section.
 | logic bench, planted logic faults | 0 failures | 0; faults 3767, 35571, 10 failures | | RTL in Icarus | met, caught |
 | store cell configuration | DRC, LVS, coupling | 0, match, 0.0012 fF | | rubis_store.toml, SIGNOFF PASS | met |
 
-The storage-speed and self-test benches and the mismatch samples of this landing had not
-finished when these notes were written; the table of
-the next section is the last whole run, of the circuit before this landing.
+The table of the next section is the last whole green run, of the circuit before this
+landing.
 
 ### Last whole run (3f80254, before this landing)
 
