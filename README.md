@@ -56,8 +56,8 @@ that were made, each named; "extracted core" as in the next section.
 | switch states and order, logic as transistors | 0 errors | 0, and 0.34 % at the load | tt | phases bench at tt | met |
 | test loads, flag low and high | low, high | low, high | tt | testload bench at tt | met |
 | quiescent power, STIM and STORE | 80 uW | 60.9 and 55.5 uW | tt | power bench at tt | met |
-| power asleep, IDLE / HOLD, clock at 20 MHz | 1 uW | 0.77 / 0.75 uW | tt | sleep bench at tt | met |
-| vdn at the end of WAKE | 80 uV | 36.7 uV | ss_hot | wake bench, four corners, before the flag and OTA-sink rebuild merged | met |
+| power asleep, IDLE / HOLD, clock at 20 MHz | 1 uW | 0.77 / 0.75 uW | tt | sleep bench, clean-clone CI of b042e9f | met |
+| vdn at the end of WAKE | 80 uV | 36.8 uV | ss_hot | wake bench, four corners, clean-clone CI of b042e9f | met |
 | OTA tail / fold currents at the end of WAKE | 0.1 % | 0.0008 % / 0.014 % | ss_hot | the same runs | met |
 | S2 on-resistance, drawn cascode | 80 ohm | 68.2 ohm | ss_hot | rubis_cascode configuration, SIGNOFF PASS | met |
 | step on g from S1 / Sbp, 31 uA | 0.35 / 0.2 mV | -0.57 / -0.13 mV | ss_hot / ff_hot | switches bench, extracted store cell | S1 missed (pending), Sbp met |
