@@ -234,6 +234,13 @@ review of the drawn core, which read its sources and the runs of a clean clone.
      - rows pedestal_s1, pedestal_sbp (bench switches, every corner, extracted store
        cell); copy_low, copy_low_mismatch, hold_low
      - yes, unmet
+   * - L6
+     - The documents gave the flag rows without their 2.5 mV/us, the copy error without
+       its two codes, the model's agreement without its DAC source.
+     - low
+     - Each stated; at 7.7 mV/us, ff_hot, 5.24 % lost.
+     - benches compliance, model
+     - yes
    * - R9
      - Review of the T-switch, ff_hot, 31 uA: if the x side opens while the g-side NMOS
        gate is still near 0.6 to 0.9 V, the x-side NMOS kicks m down to 0.02 to 0.3 V and

@@ -49,8 +49,8 @@ that were made, each named; "extracted core" as in the next section.
 | copy error, 500 uA / 31 uA | 3 % | 0.40 % (ss_cold) / 0.76 % (ff_hot) | all four corners | extracted core, clean-clone CI of b042e9f (nominal runs) | met |
 | copy error after 1 ms of sleeping HOLD, 500 uA / 31 uA | 3 % | 0.35 % / 2.11 % | ff_hot | extracted core, clean-clone CI of b042e9f | met |
 | headroom, 0.3 V against 1.5 V | 2 % | 0.18 % | ss_cold | extracted core, clean-clone CI of b042e9f | met |
-| flag rises at, 500 uA / 31 uA | 0.3 V | 0.288 V / 0.099 V | ss_cold | the same run | met (500 uA: 4 % inside) |
-| current lost at the flag, 500 uA / 31 uA (against the twin) | 5 % | 2.06 % / 4.90 % | ff_hot | the same run | met (31 uA: 2 % inside, doc/design_review.rst D14) |
+| flag rises at, 500 uA / 31 uA, output falling at 2.5 mV/us | 0.3 V | 0.288 V / 0.099 V | ss_cold | the same run | met (500 uA: 4 % inside) |
+| current lost at the flag, 500 uA / 31 uA, output falling at 2.5 mV/us (against the twin) | 5 % | 2.06 % / 4.90 % | ff_hot | the same run | met (31 uA: 2 % inside, doc/design_review.rst D14) |
 | output resistance | 5 MOhm | 122.6 MOhm | ff_hot | the same run (273.8 at ss_cold); those two runs logged a time reversal and count as failed | figure met, run failed |
 | hold droop, 31 uA, whole channel | 2 %/ms | 1.34 %/ms | ff_hot | extracted core, clean-clone CI of b042e9f | met |
 | switch states and order, logic as transistors | 0 errors | 0, and 0.34 % at the load | tt | phases bench at tt | met |
@@ -97,10 +97,10 @@ simulated (cells.spice of each run) hold the extracted cells.
 | copy error, 31 uA, 8 mismatch samples | 3 % | 0.91 % | tt | extracted core | met |
 | headroom, 0.3 V against 1.5 V | 2 % | 0.055 % | ss_hot | extracted core | met |
 | headroom at 0.15 V (stretch, tt) | 2 % | 1.11 % | tt | extracted core | met |
-| flag low down to (500 uA) | 0.3 V | 0.19 V | ss_hot | extracted core | met |
-| current lost when the flag rises, 500 uA | 5 % | 1.93 % | ff_hot | extracted core | met |
-| flag low down to (31 uA) | 0.3 V | 0.093 V | ss_hot | extracted core | met |
-| current lost when the flag rises, 31 uA | 5 % | 4.66 % | ff_hot | extracted core | met |
+| flag low down to (500 uA), output falling at 2.5 mV/us | 0.3 V | 0.19 V | ss_hot | extracted core | met |
+| current lost when the flag rises, 500 uA, output falling at 2.5 mV/us | 5 % | 1.93 % | ff_hot | extracted core | met |
+| flag low down to (31 uA), output falling at 2.5 mV/us | 0.3 V | 0.093 V | ss_hot | extracted core | met |
+| current lost when the flag rises, 31 uA, output falling at 2.5 mV/us | 5 % | 4.66 % | ff_hot | extracted core | met |
 | output resistance, 500 uA, 1.5 V | 5 MOhm | 120.7 MOhm | ff_hot | extracted core | met (278.3 MOhm at ss_cold) |
 | output resistance (stretch, tt) | 50 MOhm | 208.0 MOhm | tt | extracted core | met |
 | storage speed, 500 uA | 1 % | 0.10 % | ss_hot | extracted core | met |

@@ -68,10 +68,10 @@ From the clean-clone run of .ci/run on commit 3f80254 (signoff/rubis.toml, four 
 | Output resistance | 500 uA, 1.5 V | 208.0 | 278.3 | 233.3 | 120.7 | 5 min | MOhm | extracted core |
 | Storage settling | 500 uA, 500 ns against 5 us | 0.073 | 0.088 | 0.102 | 0.040 | 1 max | % | extracted core |
 | Storage settling | 31 uA, 500 ns against 5 us | 0.026 | 0.029 | 0.339 | 0.075 | 1 max | % | extracted core |
-| Flag rises at | 500 uA, output falling | 0.150 | 0.167 | 0.193 | 0.143 | 0.3 max | V | extracted core |
-| Current lost at the flag | 500 uA | 1.13 | 0.532 | 0.575 | 1.93 | 5 max | % | extracted core |
-| Flag rises at | 31 uA, output falling | 0.082 | 0.091 | 0.093 | 0.074 | 0.3 max | V | extracted core |
-| Current lost at the flag | 31 uA | 2.85 | 1.66 | 2.07 | 4.66 | 5 max | % | extracted core |
+| Flag rises at | 500 uA, output falling at 2.5 mV/us | 0.150 | 0.167 | 0.193 | 0.143 | 0.3 max | V | extracted core |
+| Current lost at the flag | 500 uA, output falling at 2.5 mV/us | 1.13 | 0.532 | 0.575 | 1.93 | 5 max | % | extracted core |
+| Flag rises at | 31 uA, output falling at 2.5 mV/us | 0.082 | 0.091 | 0.093 | 0.074 | 0.3 max | V | extracted core |
+| Current lost at the flag | 31 uA, output falling at 2.5 mV/us | 2.85 | 1.66 | 2.07 | 4.66 | 5 max | % | extracted core |
 | Flag trip below vdd | vc rising | 1.18 | 1.16 | 1.10 | 1.19 | 0.75 to 1.25 | V | schematic flag detector |
 | Flag detector current | worst over vc | 1.22 | 0.845 | 0.709 | 1.29 | 2 max | uA | schematic flag detector |
 | Phase margin, storage | 500 uA | 54.51 | 54.39 | 56.73 | 56.40 | 50 min | deg | extracted core |
@@ -90,12 +90,13 @@ From the clean-clone run of .ci/run on commit 3f80254 (signoff/rubis.toml, four 
 
 Copy error is the relative difference between the current that the DAC line carried in
 storage and the output current at the end of a 100 us stimulation into 2 kohm with 65 nF,
-500 ns storage, the electrode returned to vdd. Eight fixed-seed mismatch samples at tt
-give 0.34 to 0.45 % at 500 uA and 0.83 to 0.91 % at 31 uA. The headroom error is the
-change of the output current from 1.5 V to 0.3 V; at 0.15 V it is 1.11 % at tt. The two
-step rows are the project's own budget lines for the charge that S1 and Sbp put on
-the held gate at 31 uA; they are not met on the drawn store cell (doc/failures.md), and the
-copy rows that they feed are.
+500 ns storage, the electrode returned to vdd. It is specified at 31 uA and 500 uA, and not
+below 31 uA: the channel stores any current from 0 to 500 uA, but the benches store only
+those two codes. Eight fixed-seed mismatch samples at tt give 0.34 to 0.45 % at 500 uA and
+0.83 to 0.91 % at 31 uA. The headroom error is the change of the output current from 1.5 V
+to 0.3 V; at 0.15 V it is 1.11 % at tt. The two step rows are the project's own budget
+lines for the charge that S1 and Sbp put on the held gate at 31 uA; they are not met on the
+drawn store cell (doc/failures.md), and the copy rows that they feed are.
 
 ## Limits of use
 
@@ -108,8 +109,11 @@ copy rows that they feed are.
   stimulation is an estimate from .noise (M1, the OTA's input pair, the VDN resistor and
   S1's kT/C on Cmem) at 31 uA: at most 0.37 % at three sigma (0.12 % rms) at ff_hot,
   on the schematic (doc/noise.md).
-- The copy error holds from 0.3 V to vdd at the output; below 0.3 V the flag rises before
-  the current has lost 5 %.
+- The copy error holds from 0.3 V to vdd at the output; below 0.3 V, with the output
+  falling at 2.5 mV/us, the flag rises before the current has lost 5 %.
+- At full scale into a 65 nF electrode (7.7 mV/us) the flag rises after more than 5 % of
+  the current is lost at ff_hot: 5.24 %, from the compliance bench's 7.7 mV/us sweep at
+  ff_hot on the extracted core at commit 0c63a33.
 
 ## Timing
 
@@ -180,7 +184,11 @@ S1 and Sdac are closed, an output current i_c (1 + (V - 1.5 V)/(Rout i_c)) times
 knee, and a flag that rises on the knee. Its parameters are fitted at each corner from short
 runs of the transistors; doc/model.md gives the fitted parameters at each corner.
 At each corner the model agrees with the transistors within 0.09 to 0.21 % of full scale
-from 0.3 V to vdd, and its fitted output resistance is 121 to 279 MOhm.
+from 0.3 V to vdd with the model bench's DAC source (bench_dac in benches/sources.inc, a 1:1
+mirror of 400/1 um sg13_hv_pmos of 20 fingers from an ideal reference, with 2 pF of line)
+and its sweep; the model's held level depends on the output impedance of the source that
+feeds the dac pin, so another source gives another agreement. Its fitted output resistance
+is 121 to 279 MOhm.
 
 The curves below are the model bench's comparison sweeps, from vdd down to 0.7 V at
 50 mV/us and on to 0.25 V at 10 mV/us. The step at 0.7 V is that change of rate, which

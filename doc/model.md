@@ -36,8 +36,10 @@ card may lag.
 
 Every run simulates one `rubis_core` (`netlist/rubis.spice`: store cell, cascode and OTA as
 extracted, the other blocks as schematics) per code, with the phase pins driven through kit
-buffers in the order of the phase generator, a PMOS DAC mirror and a 1 uA PMOS bias, as the
-other benches. The model runs use the same decks with the compiled model in place of the core.
+buffers in the order of the phase generator, a 1 uA PMOS bias and a DAC source, as the
+other benches: `bench_dac` of `benches/sources.inc`, a 1:1 mirror of 400/1 um sg13_hv_pmos of
+20 fingers from an ideal reference, with 2 pF of line. The model runs use the same decks with
+the compiled model in place of the core.
 
 | run | deck | used for |
 |---|---|---|
@@ -78,7 +80,7 @@ every corner (err_at_v).
 
 | figure | unit | tt | ss_cold | ss_hot | ff_hot | |
 |---|---|---|---|---|---|---|
-| err_fs_pct | % | 0.104 | 0.089 | 0.197 | 0.149 | model against transistors, 0.3 V to vdd, worst code (the row model, at most 2 %) |
+| err_fs_pct | % | 0.104 | 0.089 | 0.197 | 0.149 | model against transistors, 0.3 V to vdd, worst code, fed by bench_dac (the row model, at most 2 %) |
 | err_500_pct | % | 0.104 | 0.089 | 0.197 | 0.149 | the same, 500 uA, share of 500 uA |
 | err_31_pct | % | 0.0058 | 0.0055 | 0.0072 | 0.0092 | the same, 31 uA, share of 500 uA |
 | err_at_v | V | 0.300 | 0.300 | 0.300 | 0.300 | output voltage of the worst difference |
@@ -125,3 +127,7 @@ where the sweep slows from 50 to 10 mV/us, and the rise toward 0.3 V the transis
   a share, so one rate fits one code.
 - No supply current: `vdd` carries 1 pS only (the power bench gives 61 uW at tt).
 - No mismatch: one fit a corner, on the typical devices of that corner.
+- The agreement (err_fs_pct and the rest) holds for `bench_dac` and the comparison sweep.
+  The model's held level is the current that the source delivers at the model's own dac
+  voltage (g_dac, v_dac), so it depends on the output impedance of the source that feeds
+  the dac pin: another source gives another agreement.
