@@ -112,8 +112,8 @@ drawn store cell (doc/failures.md), and the copy rows that they feed are.
 - The copy error holds from 0.3 V to vdd at the output; below 0.3 V, with the output
   falling at 2.5 mV/us, the flag rises before the current has lost 5 %.
 - At full scale into a 65 nF electrode (7.7 mV/us) the flag rises after more than 5 % of
-  the current is lost at ff_hot: 5.24 %, from the compliance bench's 7.7 mV/us sweep at
-  ff_hot on the extracted core at commit 0c63a33.
+  the current is lost at ff_hot: 5.24 % in the compliance bench's fast sweep (extracted
+  core, commit 0c63a33).
 
 ## Timing
 

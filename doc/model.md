@@ -127,7 +127,6 @@ where the sweep slows from 50 to 10 mV/us, and the rise toward 0.3 V the transis
   a share, so one rate fits one code.
 - No supply current: `vdd` carries 1 pS only (the power bench gives 61 uW at tt).
 - No mismatch: one fit a corner, on the typical devices of that corner.
-- The agreement (err_fs_pct and the rest) holds for `bench_dac` and the comparison sweep.
-  The model's held level is the current that the source delivers at the model's own dac
-  voltage (g_dac, v_dac), so it depends on the output impedance of the source that feeds
-  the dac pin: another source gives another agreement.
+- The model's held level is the current that the source delivers at the model's own dac
+  voltage (g_dac, v_dac), so the agreement depends on the output impedance of the source
+  that feeds the dac pin: another source than `bench_dac` gives another agreement.
